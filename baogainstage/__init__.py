@@ -1,0 +1,1 @@
+"""Design scripts and measurements of the baogainstage amplifier."""

@@ -1,0 +1,395 @@
+"""gm/ID tables from ngspice sweeps"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = {
+    "nfet_01v8": ("n", (0.15, 0.5, 1.0, 2.0)),
+    "pfet_01v8": ("p", (0.15, 0.5, 1.0, 2.0)),
+    "nfet_01v8_lvt": ("n", (0.15, 0.5, 1.0, 2.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 2.0)),
+}
+
+# Process and temperature points of the five corners
+POINTS = {
+    "tt_27": ("tt", 27),
+    "ss_m40": ("ss", -40),
+    "ss_85": ("ss", 85),
+    "ff_m40": ("ff", -40),
+    "ff_85": ("ff", 85),
+}
+
+WIDTH = 10.0
+VGS_STEP = 0.01
+VGS_MAX = 1.8
+VDS_VALUES = (0.2, 0.5, 0.9)
+QUANTITIES = ("id_w", "gm", "gds", "gm_id", "cgg", "cgd", "cgs", "vth", "vdsat")
+MODEL_PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cgs", "cgso", "cgdo", "cgbo")
+MAX_PROCESSES = 2
+
+LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+PARAMETER_DIR = Path("sky130A/libs.tech/combined/continuous")
+
+
+class TableError(Exception):
+    pass
+
+
+def point_name(process, temp):
+    for name, point in POINTS.items():
+        if point == (process, temp):
+            return name
+    raise TableError(f"no table point for process {process} at {temp} C")
+
+
+def length_tag(length):
+    return f"L{length:.2f}".replace(".", "p")
+
+
+def table_file(device, point, length):
+    return f"{device}__{point}__{length_tag(length)}.npz"
+
+
+def kit_paths(pdk_root):
+    if not pdk_root:
+        raise TableError("PDK_ROOT is not set; point it at the directory that holds sky130A")
+    root = Path(pdk_root)
+    library = root / LIBRARY
+    if not library.is_file():
+        raise TableError(f"SKY130 kit not found: {library} does not exist (PDK_ROOT={pdk_root})")
+    return library, root / PARAMETER_DIR
+
+
+def find_ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise TableError("ngspice not found on PATH; install ngspice to build the tables")
+    return path
+
+
+def instances(polarity):
+    """Yield (index, device, length, vds) for every instance of one deck."""
+    index = 0
+    for device, (device_polarity, lengths) in DEVICES.items():
+        if device_polarity != polarity:
+            continue
+        for length in lengths:
+            for vds in VDS_VALUES:
+                yield index, device, length, vds
+                index += 1
+
+
+def all_instances():
+    nmos = [(f"n{i}", d, l, v) for i, d, l, v in instances("n")]
+    pmos = [(f"p{i}", d, l, v) for i, d, l, v in instances("p")]
+    return nmos + pmos
+
+
+def inner_name(tag, device):
+    return f"m.x{tag}.msky130_fd_pr__{device}"
+
+
+def write_deck(path, library, process, temps, raw_paths):
+    lines = [f"* gm/ID sweeps, {process}", f'.lib "{library}" {process}', ""]
+
+    # Add gate and drain sources
+    lines.append("vgs gn 0 0")
+    lines.append("egp gp 0 gn 0 -1")
+    for number, vds in enumerate(VDS_VALUES):
+        lines.append(f"vdn{number} dn{number} 0 {vds}")
+        lines.append(f"vdp{number} dp{number} 0 {-vds}")
+    lines.append("")
+
+    # Add one instance for each device, length and drain voltage
+    saves = []
+    for tag, device, length, vds in all_instances():
+        polarity = DEVICES[device][0]
+        drain = f"d{polarity}{VDS_VALUES.index(vds)}"
+        gate = f"g{polarity}"
+        lines.append(f"x{tag} {drain} {gate} 0 0 sky130_fd_pr__{device} w={WIDTH} l={length}")
+        saves.extend(f"@{inner_name(tag, device)}[{p}]" for p in MODEL_PARAMETERS)
+    lines.append("")
+
+    # Sweep every temperature in turn
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    for start in range(0, len(saves), 8):
+        lines.append("save " + " ".join(saves[start:start + 8]))
+    for temp, raw in zip(temps, raw_paths):
+        lines.append(f"option temp={temp}")
+        lines.append(f"dc vgs 0 {VGS_MAX} {VGS_STEP}")
+        lines.append(f"write {raw}")
+        lines.append(f"echo progress: {process} {temp} C swept")
+    lines += ["quit", ".endc", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def unwrap(name):
+    """Strip the v(...) or i(...) that ngspice puts around saved vectors."""
+    match = re.fullmatch(r"[vi]\((.*)\)", name)
+    return match.group(1) if match else name
+
+
+def read_raw(path):
+    """Read a real binary ngspice raw file into a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"ngspice wrote no data to {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise TableError(f"{path} is not a binary ngspice raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(unwrap(parts[1]))
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise TableError(f"{path} holds complex data, expected a DC sweep")
+    count = int(fields.get("No. Variables", "0"))
+    points = int(fields.get("No. Points", "0"))
+    if count == 0 or points == 0 or len(names) != count:
+        raise TableError(f"{path} holds no sweep data ({count} variables, {points} points)")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size < count * points:
+        raise TableError(f"{path} is truncated: {data.size} values for {count} x {points}")
+    data = data[:count * points].reshape(points, count)
+    return {name.lower(): data[:, column].copy() for column, name in enumerate(names)}
+
+
+def extract(raw, tag, device):
+    """Turn the raw vectors of one instance into table quantities."""
+    base = inner_name(tag, device)
+    values = {}
+    for parameter in MODEL_PARAMETERS:
+        key = f"@{base}[{parameter}]"
+        if key not in raw:
+            raise TableError(f"sweep returned no vector {key}")
+        values[parameter] = raw[key]
+
+    # Take magnitudes so that PMOS reads like NMOS
+    current = np.abs(values["id"])
+    gm = np.abs(values["gm"])
+    table = {
+        "id_w": current / WIDTH,
+        "gm": gm,
+        "gds": np.abs(values["gds"]),
+        "gm_id": gm / np.maximum(current, 1e-30),
+        "vth": np.abs(values["vth"]),
+        "vdsat": np.abs(values["vdsat"]),
+    }
+
+    # Add overlaps to the intrinsic capacitances
+    table["cgg"] = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+    table["cgd"] = values["cgdo"] - values["cgd"]
+    table["cgs"] = values["cgso"] - values["cgs"]
+    for name, array in table.items():
+        if not np.all(np.isfinite(array)):
+            raise TableError(f"sweep of {device} ({tag}) returned non-finite {name}")
+    if current[-1] <= 0:
+        raise TableError(f"sweep of {device} ({tag}) returned no drain current")
+    return table
+
+
+def read_parameter(path, name):
+    """Evaluate one corner parameter of the kit with corner_factor = 1."""
+    if not path.is_file():
+        raise TableError(f"kit parameter file missing: {path}")
+    pattern = re.compile(rf"\.param\s+{re.escape(name)}\s*=\s*\{{([^}}]*)\}}")
+    match = pattern.search(path.read_text())
+    if match is None:
+        raise TableError(f"{name} not found in {path}")
+    expression = match.group(1).replace("corner_factor", "1.0")
+    if not re.fullmatch(r"[0-9eE.+\-*/ ()]+", expression):
+        raise TableError(f"cannot evaluate {name} = {match.group(1)} in {path}")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
+def read_resistor_tc(parameter_dir):
+    path = parameter_dir / "models_resistors.spice"
+    if not path.is_file():
+        raise TableError(f"kit resistor models missing: {path}")
+    text = path.read_text()
+    coefficients = {}
+    for key in ("tc1", "tc2"):
+        match = re.search(rf"\.param\s+{key}sky130_fd_pr__res_generic_pobody\s*=\s*([-+0-9.eE]+)", text)
+        if match is None:
+            raise TableError(f"{key} of the res_high_po body not found in {path}")
+        coefficients[key] = float(match.group(1))
+
+    # Read tnom from the res_high_po body model itself
+    block = re.search(r"\.subckt\s+sky130_fd_pr__res_high_po\s.*?\.ends", text, re.S)
+    tnom = re.search(r"tnom\s*=\s*([-+0-9.eE]+)", block.group(0)) if block else None
+    if tnom is None:
+        raise TableError(f"tnom of res_high_po not found in {path}")
+    coefficients["tnom"] = float(tnom.group(1))
+    return coefficients
+
+
+def read_passives(parameter_dir):
+    passives = {"res_high_po_rs_ohm_sq": {}, "cap_mim_m3_1_ca_f_um2": {}}
+    for level in ("nom", "high", "low"):
+        passives["res_high_po_rs_ohm_sq"][level] = read_parameter(
+            parameter_dir / f"parameters_res_{level}.spice", "sw_sky130_fd_pr__res_high_po_rs")
+        passives["cap_mim_m3_1_ca_f_um2"][level] = read_parameter(
+            parameter_dir / f"parameters_cap_{level}.spice", "sw_cap_mim_ca")
+    passives["res_high_po_tc"] = read_resistor_tc(parameter_dir)
+    return passives
+
+
+def relay(stream, log):
+    for line in stream:
+        log.append(line)
+        if line.startswith("progress:"):
+            print(f"  {line[len('progress:'):].strip()}", flush=True)
+
+
+def start_run(ngspice, library, process, workdir):
+    temps = [temp for p, temp in POINTS.values() if p == process]
+    raws = [workdir / f"{process}_{point_name(process, t)}.raw" for t in temps]
+    deck = workdir / f"{process}.sp"
+    write_deck(deck, library, process, temps, raws)
+    handle = subprocess.Popen([ngspice, "-b", str(deck)], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, cwd=workdir)
+    log = []
+    reader = threading.Thread(target=relay, args=(handle.stdout, log), daemon=True)
+    reader.start()
+    print(f"{process}: ngspice started, {len(list(all_instances()))} sweeps at "
+          + ", ".join(f"{t} C" for t in temps), flush=True)
+    return {"process": process, "handle": handle, "reader": reader, "log": log,
+            "temps": temps, "raws": raws}
+
+
+def finish_run(run):
+    code = run["handle"].wait()
+    run["reader"].join()
+    text = "".join(run["log"])
+    if "could not find a valid modelname" in text:
+        raise TableError(f"{run['process']}: a size has no model bin:\n" + tail(text))
+    if code != 0:
+        raise TableError(f"{run['process']}: ngspice exited with {code}:\n" + tail(text))
+    return text
+
+
+def tail(text, lines=15):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+def save_tables(run, out_dir):
+    files = []
+    for temp, raw_path in zip(run["temps"], run["raws"]):
+        raw = read_raw(raw_path)
+        sweep = [name for name in raw if name.endswith("sweep")]
+        if not sweep:
+            raise TableError(f"{raw_path} has no sweep vector")
+        vgs = raw[sweep[0]]
+        expected = int(round(VGS_MAX / VGS_STEP)) + 1
+        if vgs.size != expected:
+            raise TableError(f"{raw_path}: {vgs.size} sweep points, expected {expected}")
+        point = point_name(run["process"], temp)
+        for device, (_, lengths) in DEVICES.items():
+            for length in lengths:
+                arrays = {name: np.zeros((len(VDS_VALUES), vgs.size)) for name in QUANTITIES}
+                for tag, tag_device, tag_length, vds in all_instances():
+                    if tag_device != device or tag_length != length:
+                        continue
+                    row = VDS_VALUES.index(vds)
+                    for name, values in extract(raw, tag, device).items():
+                        arrays[name][row] = values
+                name = table_file(device, point, length)
+                np.savez_compressed(out_dir / name, vgs=vgs, vds=np.array(VDS_VALUES),
+                                    width=WIDTH, **arrays)
+                files.append({"device": device, "point": point, "length": length, "file": name})
+    return files
+
+
+def build(out_dir, pdk_root):
+    started = time.monotonic()
+    library, parameter_dir = kit_paths(pdk_root)
+    ngspice = find_ngspice()
+    passives = read_passives(parameter_dir)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    version = subprocess.run([ngspice, "-v"], capture_output=True, text=True).stdout
+    version = next((line.strip("* \n") for line in version.splitlines() if "ngspice-" in line), "")
+
+    # Run one deck per process section, two at a time
+    files = []
+    processes = sorted({process for process, _ in POINTS.values()}, key=["tt", "ss", "ff"].index)
+    with tempfile.TemporaryDirectory(prefix="gmid_") as scratch:
+        workdir = Path(scratch)
+        pending = list(processes)
+        running = []
+        try:
+            while pending or running:
+                while pending and len(running) < MAX_PROCESSES:
+                    running.append(start_run(ngspice, library, pending.pop(0), workdir))
+                run = running.pop(0)
+                finish_run(run)
+                files += save_tables(run, out_dir)
+                print(f"{run['process']}: tables written ({time.monotonic() - started:.1f} s)", flush=True)
+        finally:
+            for run in running:
+                run["handle"].kill()
+                run["handle"].wait()
+
+    # Write the index
+    index = {
+        "kit": str(library),
+        "ngspice": version,
+        "width_um": WIDTH,
+        "vgs": {"start": 0.0, "stop": VGS_MAX, "step": VGS_STEP},
+        "vds": list(VDS_VALUES),
+        "vsb": 0.0,
+        "quantities": list(QUANTITIES),
+        "units": {"id_w": "A/um", "gm": "S", "gds": "S", "gm_id": "S/A", "cgg": "F",
+                  "cgd": "F", "cgs": "F", "vth": "V", "vdsat": "V"},
+        "note": "PMOS values are magnitudes; gm, gds and capacitances are for the sweep width",
+        "devices": {device: {"polarity": polarity, "lengths_um": list(lengths)}
+                    for device, (polarity, lengths) in DEVICES.items()},
+        "points": {name: {"process": process, "temp_c": temp} for name, (process, temp) in POINTS.items()},
+        "passives": passives,
+        "files": files,
+    }
+    (out_dir / "index.json").write_text(json.dumps(index, indent=1))
+    elapsed = time.monotonic() - started
+    print(f"{len(files)} tables and index.json in {out_dir} ({elapsed:.1f} s)", flush=True)
+    return index
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build gm/ID tables of the SKY130 1.8 V devices")
+    parser.add_argument("--out", default="build/tables", help="output directory")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"), help="kit root (default $PDK_ROOT)")
+    args = parser.parse_args(argv)
+    try:
+        build(args.out, args.pdk_root)
+    except TableError as error:
+        print(f"tables: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

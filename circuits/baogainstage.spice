@@ -1,0 +1,26 @@
+* baogainstage programmable-gain amplifier
+
+* The sense output (fbs) and the op-amp input (fbx) are separate ports of
+* pga_top so that the loop testbench can place its probe between them.
+.subckt baogainstage vdd vss ref inp out g1 g0 pd
+xtop vdd vss ref inp out g1 g0 pd fb fb pga_top
+.ends baogainstage
+
+.subckt pga_top vdd vss ref inp out g1 g0 pd fbs fbx
+xcore inp fbx vo out pdo pdob vdd vss pga_core
+xladder vo ref fbs sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss pga_ladder
+xctrl g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vdd vss pga_ctrl
+
+* estimated wire loads, removed once the core is drawn and extracted
+cw_fbs fbs vss 5f
+cw_fbx fbx vss 10f
+cw_vo vo vss 30f
+cw_out out vss 20f
+cw_inp inp vss 10f
+cw_pdo pdo vss 10f
+cw_pdob pdob vss 10f
+cw_x xcore.x vss 10f
+cw_d1 xcore.xstage1.d1 vss 5f
+cw_tail xcore.xstage1.tail vss 8f
+cw_pb xcore.pb vss 20f
+.ends pga_top

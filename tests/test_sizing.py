@@ -1,0 +1,295 @@
+"""Sizing equations, table lookups and error paths"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from baogainstage import sizing, tables
+
+
+# Sizing equations
+
+def test_miller_gm1_counts_cgd6_and_wiring():
+    gm1 = sizing.miller_gm1(55e6, 1.0e-12, 50e-15, 30e-15)
+    assert gm1 == pytest.approx(2 * math.pi * 55e6 * 1.08e-12, rel=1e-9)
+    assert gm1 == pytest.approx(373.2e-6, rel=1e-3)
+
+
+def test_tail_current_is_twice_gm1_over_gm_id():
+    assert sizing.tail_current(375e-6, 10.0) == pytest.approx(75e-6, rel=1e-12)
+    assert sizing.tail_current(375e-6, 20.0) == pytest.approx(37.5e-6, rel=1e-12)
+
+
+def test_slew_rates_and_stage2_condition():
+    stage1, stage2 = sizing.slew_rates(75e-6, 300e-6, 1e-12, 2e-12)
+    assert stage1 == pytest.approx(75e6)
+    assert stage2 == pytest.approx(112.5e6)
+    assert sizing.stage2_current_ok(75e-6, 300e-6, 1e-12, 2e-12)
+    assert sizing.stage2_current_ok(75e-6, 225e-6, 1e-12, 2e-12)
+    assert not sizing.stage2_current_ok(75e-6, 150e-6, 1e-12, 2e-12)
+
+
+def test_nulling_resistor_value():
+    rz = sizing.nulling_resistor(1e-12, 2e-12, 0.5e-12, 3.75e-3)
+    assert rz == pytest.approx(4.5e-12 / (3.75e-3 * 1e-12), rel=1e-12)
+    assert rz == pytest.approx(1200.0, rel=1e-9)
+
+
+def test_nulling_resistor_puts_zero_on_p2():
+    cc, cl, c1, gm6 = 1e-12, 2e-12, 0.57e-12, 3.65e-3
+    rz = sizing.nulling_resistor(cc, cl, c1, gm6)
+    p2 = sizing.second_pole_hz(gm6, cc, c1, cl)
+    assert sizing.zero_hz(cc, rz, gm6) == pytest.approx(-p2, rel=1e-9)
+
+
+def test_zero_is_right_half_plane_without_rz():
+    assert sizing.zero_hz(1e-12, 0.0, 3.75e-3) == pytest.approx(3.75e-3 / (2 * math.pi * 1e-12))
+
+
+def test_second_pole_value():
+    p2 = sizing.second_pole_hz(3.75e-3, 1e-12, 0.5e-12, 2e-12)
+    assert p2 == pytest.approx(3.75e-3 * 1e-12 / (2 * math.pi * 3.5e-24), rel=1e-12)
+    assert p2 == pytest.approx(170.5e6, rel=1e-3)
+
+
+def test_pair_headroom_adds_tail_and_pair():
+    assert sizing.pair_headroom(0.15, 0.97) == pytest.approx(1.12)
+
+
+def test_dr3_margin_value_and_sign():
+    margin = sizing.dr3_margin(0.01875, 0.60, 0.55, 0.10)
+    assert margin == pytest.approx(0.06875 - 0.15, abs=1e-12)
+
+    # Raise VGS3 and the margin falls; raise VSG2 and it grows
+    assert sizing.dr3_margin(0.01875, 0.60, 0.65, 0.10) < margin
+    assert sizing.dr3_margin(0.01875, 0.70, 0.55, 0.10) > margin
+    assert sizing.dr3_margin(0.01875, 0.60, 0.55, 0.10, guard=0.0) == pytest.approx(0.06875 - 0.10)
+
+
+def test_tap_resistance_of_gain2_tap():
+    assert sizing.tap_resistance(6e3, 4, 4) == pytest.approx(12e3)
+    assert sizing.tap_resistance(6e3, 2, 6) == pytest.approx(9e3)
+    assert sizing.tap_resistance(6e3, 6, 2) == pytest.approx(9e3)
+
+
+def test_tap_pole():
+    assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(1 / (2 * math.pi * 12e3 * 0.13e-12))
+    assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(102.0e6, rel=1e-3)
+
+
+def test_resistor_temperature_factor():
+    tc = {"tc1": 0.514e-3, "tc2": 1.22e-6, "tnom": 30.0}
+    assert sizing.resistor_temperature_factor(30.0, tc) == pytest.approx(1.0)
+    assert sizing.resistor_temperature_factor(85.0, tc) == pytest.approx(1 + 0.514e-3 * 55 + 1.22e-6 * 55 ** 2)
+    assert sizing.resistor_temperature_factor(-40.0, tc) < 1.0
+
+
+def test_beta_multiplier_square_law():
+    kp, vt, k, r_b, width = 100e-6, 0.4, 4.0, 10e3, 1.0
+
+    def vsg(density):
+        return vt + math.sqrt(2 * density / kp)
+
+    current = sizing.solve_beta_multiplier(vsg, width, k, r_b)
+    assert current == pytest.approx(2 * (1 - 1 / math.sqrt(k)) ** 2 / (kp * width * r_b ** 2), rel=1e-6)
+    assert current == pytest.approx(50e-6, rel=1e-6)
+
+    # The unit device's gm is 1/R_B for K = 4
+    gm = math.sqrt(2 * kp * width * current)
+    assert gm * r_b == pytest.approx(1.0, rel=1e-6)
+
+    # Halve R_B and the current goes up four times
+    assert sizing.solve_beta_multiplier(vsg, width, k, r_b / 2) == pytest.approx(4 * current, rel=1e-6)
+
+
+def test_beta_multiplier_without_solution_fails():
+    with pytest.raises(sizing.SizingError, match="no solution"):
+        sizing.solve_beta_multiplier(lambda density: 0.5, 1.0, 4.0, 10e3)
+
+
+# Synthetic tables
+
+VGS = np.round(np.arange(0, 1.8 + 1e-9, 0.01), 6)
+VDS = np.array([0.2, 0.5, 0.9])
+WIDTH = 10.0
+THERMAL = {27: 0.02585, -40: 0.02008, 85: 0.03144}
+VT_SHIFT = {"tt": 0.0, "ss": 0.05, "ff": -0.05}
+DEVICE_MODEL = {
+    "nfet_01v8": (0.55, 300e-6), "pfet_01v8": (0.75, 80e-6),
+    "nfet_01v8_lvt": (0.42, 300e-6), "pfet_01v8_lvt": (0.45, 90e-6),
+}
+
+
+def ekv_arrays(vt, kp, length, temp):
+    """Return table arrays of a long-channel EKV device at width WIDTH."""
+    phi = THERMAL[temp]
+    slope = 1.3
+    x = (VGS - vt) / (2 * slope * phi)
+    soft = np.log1p(np.exp(x))
+    id_w = 2 * slope * (kp / length) * phi ** 2 * soft ** 2 + 1e-15
+    gm_w = 2 * (kp / length) * phi * soft / (1 + np.exp(-x))
+    rows = np.ones((VDS.size, 1))
+    flat = np.ones(VGS.size)
+    cgg = (8e-15 * length * (0.2 + 0.5 / (1 + np.exp(-x))) + 0.3e-15) * WIDTH
+    return {
+        "vgs": VGS, "vds": VDS, "width": np.array(WIDTH),
+        "id_w": rows * id_w, "gm": rows * gm_w * WIDTH, "gds": rows * id_w * WIDTH * 0.05 / length,
+        "gm_id": rows * gm_w / id_w, "cgg": rows * cgg, "cgd": rows * flat * 0.25e-15 * WIDTH,
+        "cgs": rows * 0.6 * cgg, "vth": rows * flat * vt,
+        "vdsat": rows * (2 * slope * phi * soft + 2 * phi),
+    }
+
+
+def write_tables(directory, skip=None):
+    files = []
+    for device, (vt, kp) in DEVICE_MODEL.items():
+        for length in tables.DEVICES[device][1]:
+            for point, (process, temp) in tables.POINTS.items():
+                name = tables.table_file(device, point, length)
+                if name == skip:
+                    continue
+                shift = VT_SHIFT[process] - 0.002 * (temp - 27)
+                np.savez(directory / name, **ekv_arrays(vt + shift, kp * (300 / (temp + 273)) ** 1.5, length, temp))
+                files.append({"device": device, "point": point, "length": length, "file": name})
+    index = {
+        "devices": {device: {"polarity": polarity, "lengths_um": list(lengths)}
+                    for device, (polarity, lengths) in tables.DEVICES.items()},
+        "points": {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()},
+        "passives": {
+            "res_high_po_rs_ohm_sq": {"nom": 325.0, "high": 370.0, "low": 277.0},
+            "cap_mim_m3_1_ca_f_um2": {"nom": 2e-15, "high": 2.23e-15, "low": 1.78e-15},
+            "res_high_po_tc": {"tc1": 0.514e-3, "tc2": 1.22e-6, "tnom": 30.0},
+        },
+        "files": files,
+    }
+    (directory / "index.json").write_text(json.dumps(index))
+    return directory
+
+
+def test_lookup_by_gm_id_and_density_round_trip():
+    table = sizing.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 27), "synthetic")
+    point = table.by_gm_id(12.5, 0.5)
+    assert point["gm_id"] == pytest.approx(12.5, rel=5e-3)
+    again = table.by_density(point["id_w"], 0.5)
+    assert again["vgs"] == pytest.approx(point["vgs"], abs=1e-3)
+    assert table.by_gm_id(10.0, 0.5)["id_w"] > point["id_w"]
+
+    # Values come back per um of width
+    assert point["cgd"] == pytest.approx(0.25e-15, rel=1e-9)
+
+
+def test_lookup_above_peak_is_unreachable():
+    table = sizing.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 85), "synthetic")
+    peak = table.peak_gm_id(0.5)
+    assert peak < 30
+    with pytest.raises(sizing.Unreachable, match="above"):
+        table.by_gm_id(peak + 1, 0.5)
+
+
+def test_lookup_interpolates_between_drain_voltages():
+    arrays = ekv_arrays(0.45, 90e-6, 0.5, 27)
+    arrays["vdsat"] = np.array([[0.1] * VGS.size, [0.2] * VGS.size, [0.6] * VGS.size])
+    table = sizing.DeviceTable(arrays, "synthetic")
+    assert table.at_vds(0.35)["vdsat"][0] == pytest.approx(0.15)
+    assert table.at_vds(0.7)["vdsat"][0] == pytest.approx(0.4)
+    assert table.at_vds(0.05)["vdsat"][0] == pytest.approx(0.1)
+
+
+def test_full_run_on_synthetic_tables(tmp_path, capsys):
+    write_tables(tmp_path)
+    code = sizing.main(["--tables", str(tmp_path)])
+    output = capsys.readouterr().out
+    assert code in (0, 2)
+    assert "not a circuit simulation" in output
+    assert "I7 = 2 I5 (recorded failing case)" in output
+    assert "First cut: FAIL" in output
+    for name in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_low_r"):
+        assert f"  {name} " in output
+    assert "tap pole" in output
+
+
+# Missing and broken tables
+
+def test_missing_tables_fail_with_build_hint(tmp_path, capsys):
+    with pytest.raises(sizing.SizingError, match="python3 -m baogainstage.tables"):
+        sizing.Tables(tmp_path / "absent")
+    assert sizing.main(["--tables", str(tmp_path / "absent")]) == 1
+    assert "gm/ID tables not found" in capsys.readouterr().err
+
+
+def test_incomplete_tables_fail(tmp_path, capsys):
+    write_tables(tmp_path, skip=tables.table_file("nfet_01v8_lvt", "ss_85", 1.0))
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "incomplete" in error and "nfet_01v8_lvt ss_85 L=1.0" in error
+
+
+def test_listed_table_file_missing_fails(tmp_path, capsys):
+    write_tables(tmp_path)
+    (tmp_path / tables.table_file("pfet_01v8_lvt", "tt_27", 0.5)).unlink()
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    assert "table file missing" in capsys.readouterr().err
+
+
+def test_garbled_index_fails(tmp_path, capsys):
+    (tmp_path / "index.json").write_text("{ not json")
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+
+
+# Table builder checks that need no simulator
+
+def test_unset_kit_fails():
+    with pytest.raises(tables.TableError, match="PDK_ROOT is not set"):
+        tables.kit_paths(None)
+
+
+def test_wrong_kit_fails(tmp_path, capsys):
+    assert tables.main(["--out", str(tmp_path / "out"), "--pdk-root", str(tmp_path / "nokit")]) == 1
+    assert "SKY130 kit not found" in capsys.readouterr().err
+
+
+def test_missing_ngspice_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(tables.TableError, match="ngspice not found"):
+        tables.find_ngspice()
+
+
+def write_raw(path, names, data):
+    header = (f"Title: test\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(data)}\nVariables:\n")
+    header += "".join(f"\t{i}\t{name}\tvoltage\n" for i, name in enumerate(names))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.asarray(data, dtype="<f8").tobytes())
+
+
+def test_read_raw_round_trip(tmp_path):
+    path = tmp_path / "sweep.raw"
+    write_raw(path, ["v(v-sweep)", "i(@m.xn0.msky130_fd_pr__nfet_01v8[id])"], [[0.0, 1e-9], [0.1, 2e-8], [0.2, 3e-7]])
+    raw = tables.read_raw(path)
+    assert list(raw) == ["v-sweep", "@m.xn0.msky130_fd_pr__nfet_01v8[id]"]
+    assert raw["@m.xn0.msky130_fd_pr__nfet_01v8[id]"].tolist() == [1e-9, 2e-8, 3e-7]
+
+
+def test_read_raw_without_points_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    write_raw(path, ["v(v-sweep)"], np.zeros((0, 1)))
+    with pytest.raises(tables.TableError, match="no sweep data"):
+        tables.read_raw(path)
+    with pytest.raises(tables.TableError, match="no data"):
+        tables.read_raw(tmp_path / "absent.raw")
+
+
+def test_extract_fails_on_missing_vector():
+    with pytest.raises(tables.TableError, match="no vector"):
+        tables.extract({}, "n0", "nfet_01v8")
+
+
+def test_read_parameter_evaluates_corner_factor(tmp_path):
+    path = tmp_path / "parameters_res_high.spice"
+    path.write_text(".param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*45.0} + "
+                    "process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)\n")
+    assert tables.read_parameter(path, "sw_sky130_fd_pr__res_high_po_rs") == pytest.approx(370.0)
+    with pytest.raises(tables.TableError, match="not found"):
+        tables.read_parameter(path, "sw_cap_mim_ca")
