@@ -3,7 +3,7 @@
 .subckt pga_bias pb pdo pdob vdd vss
 
 * beta-multiplier core, K = 4
-* core PMOS copies the input pair's flavour, length and current density (1.67 uA/um),
+* core PMOS copies the input pair's flavour, length and current density (1.25 uA/um),
 * so the pair's gm follows 1/R_B over corners
 xmp1  pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmp2a ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -11,7 +11,7 @@ xmp2b ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps
 xmp2c ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmp2d ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* R_B sets gm = 1/R_B for K = 4
+* R_B, about 14 kOhm, sets gm = 1/R_B for K = 4 and 10 uA a branch at tt
 xrb vdd rs vss sky130_fd_pr__res_high_po w=1 l=40
 
 * NMOS mirror, long for matching, 2.5 uA/um keeps VDS,sat near 0.1 V
