@@ -192,6 +192,7 @@ def measure_function(path):
             ends[int(code[first])].append((float(inp[last]), float(out[last])))
 
     results = {}
+    gains = {}
     for (bit1, bit0), gain in GAIN_CODES.items():
         points = ends[2 * bit1 + bit0]
         if points:
@@ -201,8 +202,9 @@ def measure_function(path):
                 f"{path}: code {bit1}{bit0} (gain {gain}) lacks two distinct input levels")
         slope = (high[1] - low[1]) / (high[0] - low[0])
         results[f"error_g{gain}_pct"] = 100 * abs(slope - gain) / gain
+        gains[f"gain_g{gain}"] = slope
 
-    return {"error_pct": max(results.values()), **results}
+    return {"error_pct": max(results.values()), **results, **gains}
 
 
 # startup

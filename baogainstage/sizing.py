@@ -4,7 +4,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +58,25 @@ def dr3_margin(vin, vsg2, vgs3, vsdsat2, guard=0.05):
     return (vin + vsg2 - vgs3) - (vsdsat2 + guard)
 
 
+def source_bulk_voltage(vsg_of_vsb, vdd, vin, low=0.0, high=1.5, steps=60):
+    """Solve VSB = VDD - Vin - VSG(VSB) for a PMOS pair whose n-well sits on VDD."""
+    def excess(vsb):
+        return vdd - vin - vsg_of_vsb(vsb) - vsb
+
+    if excess(low) < 0:
+        raise Unreachable(f"pair source would sit above VDD - {low:g} V (VSG {vsg_of_vsb(low):.3f} V, "
+                          f"VDD {vdd:.2f} V, input {vin:.3f} V)")
+    if excess(high) > 0:
+        raise Unreachable(f"pair VSB above the tabled {high:g} V (VDD {vdd:.2f} V, input {vin:.3f} V)")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def parallel(*resistances):
     return 1.0 / sum(1.0 / r for r in resistances)
 
@@ -100,6 +119,9 @@ class Unreachable(Exception):
     pass
 
 
+QUANTITY_KEYS = ("id_w", "gm", "gds", "gm_id", "cgg", "cgd", "cgs", "vth", "vdsat")
+
+
 class DeviceTable:
     """One device, corner point and length; values per um of width."""
 
@@ -109,7 +131,7 @@ class DeviceTable:
         self.vds = np.asarray(arrays["vds"], dtype=float)
         width = float(arrays["width"])
         self.values = {}
-        for key in ("id_w", "gm", "gds", "gm_id", "cgg", "cgd", "cgs", "vth", "vdsat"):
+        for key in QUANTITY_KEYS:
             array = np.asarray(arrays[key], dtype=float)
             if array.shape != (self.vds.size, self.vgs.size):
                 raise SizingError(f"table {name}: {key} has shape {array.shape}")
@@ -174,6 +196,39 @@ class DeviceTable:
         return vgs
 
 
+class BodyTable:
+    """One device and corner point with its source-bulk voltage swept; values per um of width."""
+
+    def __init__(self, arrays, name):
+        self.name = name
+        self.vsb = np.asarray(arrays["vsb"], dtype=float)
+        if self.vsb.ndim != 1 or self.vsb.size < 2 or np.any(np.diff(self.vsb) <= 0):
+            raise SizingError(f"body-effect table {name}: VSB axis {self.vsb} is not increasing")
+        self.slices = []
+        for index, vsb in enumerate(self.vsb):
+            sliced = {"vgs": arrays["vgs"], "vds": arrays["vds"], "width": arrays["width"]}
+            for key in QUANTITY_KEYS:
+                array = np.asarray(arrays[key], dtype=float)
+                if array.ndim != 3 or array.shape[0] != self.vsb.size:
+                    raise SizingError(f"body-effect table {name}: {key} has shape {array.shape}")
+                sliced[key] = array[index]
+            self.slices.append(DeviceTable(sliced, f"{name} VSB={vsb:g}"))
+
+    def by_density(self, id_w, vds, vsb):
+        if not self.vsb[0] <= vsb <= self.vsb[-1]:
+            raise Unreachable(f"{self.name}: VSB {vsb:.3f} V outside the table "
+                              f"({self.vsb[0]:g} to {self.vsb[-1]:g} V)")
+        points = [table.by_density(id_w, vds) for table in self.slices]
+        point = {key: float(np.interp(vsb, self.vsb, [p[key] for p in points])) for key in points[0]}
+        point["vsb"] = float(vsb)
+        return point
+
+    def vsg_of_vsb(self, id_w, vds):
+        def vsg(vsb):
+            return self.by_density(id_w, vds, vsb)["vgs"]
+        return vsg
+
+
 class Tables:
     def __init__(self, directory):
         self.directory = Path(directory)
@@ -184,12 +239,28 @@ class Tables:
             self.index = json.loads(index_path.read_text())
         except json.JSONDecodeError as error:
             raise SizingError(f"{index_path} is not valid JSON ({error}); {BUILD_HINT}")
-        for key in ("files", "passives", "points", "devices"):
+        if not isinstance(self.index, dict):
+            raise SizingError(f"{index_path} holds no table index; {BUILD_HINT}")
+        for key in ("files", "passives", "points", "devices", "body", "resistors"):
             if key not in self.index:
                 raise SizingError(f"{index_path} has no '{key}' entry; {BUILD_HINT}")
-        self.files = {(entry["device"], entry["point"], float(entry["length"])): entry["file"]
-                      for entry in self.index["files"]}
-        self.passives = self.index["passives"]
+
+        # Read the index, failing on any malformed entry
+        try:
+            self.files = {(entry["device"], entry["point"], float(entry["length"])): entry["file"]
+                          for entry in self.index["files"]}
+            self.body_files = {(entry["device"], entry["point"], float(entry["length"])): entry["file"]
+                               for entry in self.index["body"]["files"]}
+            self.resistors = [(float(entry["w_um"]), float(entry["l_um"]), float(entry["ohm"]))
+                              for entry in self.index["resistors"]["entries"]]
+            self.passives = self.index["passives"]
+            for group in ("res_high_po_rs_ohm_sq", "cap_mim_m3_1_ca_f_um2", "cap_mim_m3_1_dw_um"):
+                for level in ("nom", "high", "low"):
+                    float(self.passives[group][level])
+            for key in ("tc1", "tc2", "tnom"):
+                float(self.passives["res_high_po_tc"][key])
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{index_path} is garbled ({type(error).__name__}: {error}); {BUILD_HINT}")
         self.cache = {}
 
     def require(self, needs):
@@ -214,6 +285,45 @@ class Tables:
             except (OSError, ValueError, KeyError) as error:
                 raise SizingError(f"table file unreadable: {path} ({error}); {BUILD_HINT}")
         return self.cache[key]
+
+    def body(self, device, point, length):
+        key = ("body", device, point, float(length))
+        if key not in self.cache:
+            if key[1:] not in self.body_files:
+                raise SizingError(f"no body-effect table for {device} {point} L={length}; {BUILD_HINT}")
+            path = self.directory / self.body_files[key[1:]]
+            if not path.is_file():
+                raise SizingError(f"table file missing: {path}; {BUILD_HINT}")
+            try:
+                with np.load(path) as arrays:
+                    self.cache[key] = BodyTable(arrays, f"{device} {point} L={length}")
+            except (OSError, ValueError, KeyError) as error:
+                raise SizingError(f"table file unreadable: {path} ({error}); {BUILD_HINT}")
+        return self.cache[key]
+
+    def require_body(self, needs):
+        missing = [f"{device} {point} L={length}" for device, point, length in needs
+                   if (device, point, float(length)) not in self.body_files]
+        if missing:
+            raise SizingError("body-effect tables incomplete, missing " + ", ".join(missing) + f"; {BUILD_HINT}")
+        for need in needs:
+            self.body(*need)
+
+    def resistance(self, width, length):
+        """Return the tt resistance of one res_high_po, linear in length between measured lengths."""
+        measured = sorted((l, ohm) for w, l, ohm in self.resistors if abs(w - width) < 1e-9)
+        if len(measured) < 2:
+            raise SizingError(f"no res_high_po measurements at w = {width:g} um; {BUILD_HINT}")
+        lengths = [l for l, _ in measured]
+        if not lengths[0] <= length <= lengths[-1]:
+            raise SizingError(f"res_high_po l = {length:g} um outside the measured {lengths[0]:g} to "
+                              f"{lengths[-1]:g} um")
+        return float(np.interp(length, lengths, [ohm for _, ohm in measured]))
+
+    def mim_capacitance(self, width, length, level):
+        areal = self.passives["cap_mim_m3_1_ca_f_um2"][level]
+        grow = self.passives["cap_mim_m3_1_dw_um"][level]
+        return areal * (width + grow) * (length + grow)
 
     def sheet_resistance(self, level):
         return self.passives["res_high_po_rs_ohm_sq"][level]
@@ -498,6 +608,146 @@ def evaluate(tables, design, corner):
     }
 
 
+# As-built design
+
+@dataclass
+class Built:
+    pair_width: float = field(default=32.0, metadata={"help": "M1/M2 width, um"})
+    pair_length: float = field(default=1.0, metadata={"help": "M1/M2 length, um"})
+    core_width: float = field(default=8.0, metadata={"help": "bias core unit width, um"})
+    core_length: float = field(default=1.0, metadata={"help": "bias core length, um"})
+    core_units: int = field(default=4, metadata={"help": "bias core K, units with R_B in their source"})
+    rb_width: float = field(default=1.0, metadata={"help": "R_B res_high_po width, um"})
+    rb_length: float = field(default=40.0, metadata={"help": "R_B res_high_po length, um"})
+    reference_width: float = field(default=4.0, metadata={"help": "pfet_01v8 reference width of M5 and M7, um"})
+    tail_width: float = field(default=32.0, metadata={"help": "M5 width, um"})
+    m7_width: float = field(default=128.0, metadata={"help": "M7 width, um"})
+    mirror_length: float = field(default=1.0, metadata={"help": "length of M5, M7 and their reference, um"})
+    load_width: float = field(default=48.0, metadata={"help": "M3/M4 width, um"})
+    load_length: float = field(default=2.0, metadata={"help": "M3/M4 length, um"})
+    m6_width: float = field(default=256.0, metadata={"help": "M6 width, um"})
+    m6_length: float = field(default=1.0, metadata={"help": "M6 length, um"})
+    cc_side: float = field(default=23.5, metadata={"help": "Cc cap_mim_m3_1 side, square, um"})
+    rz_width: float = field(default=1.0, metadata={"help": "Rz res_high_po width, um"})
+    rz_length: float = field(default=5.0, metadata={"help": "Rz res_high_po length, um"})
+    ladder_width: float = field(default=3.0, metadata={"help": "ladder unit res_high_po width, um"})
+    ladder_length: float = field(default=50.0, metadata={"help": "ladder unit res_high_po length, um"})
+    ladder_units: int = field(default=8, metadata={"help": "ladder units"})
+    fb_extra: float = field(default=20e-15, metadata={"help": "sense gates and wiring at fb, F"})
+    input_dc: float = field(default=0.1, metadata={"help": "input of the gm1 and tap-pole figures, V"})
+
+    def lengths_needed(self):
+        return {(PAIR, self.pair_length), (PAIR, self.core_length), (LOAD, self.load_length),
+                (LOAD, self.m6_length), (TAIL, self.mirror_length)}
+
+
+@dataclass
+class Check:
+    section: str
+    corner: str
+    name: str
+    ok: bool
+    decided_by: str = ""
+
+    def label(self):
+        return f"{self.name} at {self.corner}"
+
+
+def exit_status(checks):
+    """Return 0 unless an as-built check without a deciding circuit simulation misses."""
+    return 2 if any(not c.ok and c.section == "as built" and not c.decided_by for c in checks) else 0
+
+
+def pair_point(body, density, vds, vdd, vin):
+    """Return the pair's table point with its n-well on VDD, or the reason under "error" without one."""
+    try:
+        vsb = source_bulk_voltage(body.vsg_of_vsb(density, vds), vdd, vin,
+                                  low=float(body.vsb[0]), high=float(body.vsb[-1]))
+    except Unreachable as error:
+        return {"error": str(error)}
+    return body.by_density(density, vds, vsb)
+
+
+def evaluate_built(tables, inputs, built, corner):
+    """Evaluate the netlist sizes at one corner."""
+    point = corner.point
+    core = tables.device(PAIR, point, built.core_length)
+    body = tables.body(PAIR, point, built.pair_length)
+    load = tables.device(LOAD, point, built.load_length)
+    m6_table = tables.device(LOAD, point, built.m6_length)
+    mirror = tables.device(TAIL, point, built.mirror_length)
+    r_factor = tables.resistor_factor(corner.res, corner.temp)
+
+    # Solve the bias core and scale the mirrors by width
+    r_b = tables.resistance(built.rb_width, built.rb_length) * r_factor
+    lowest, highest = core.density_range(VDS_BIAS)
+    i_b = solve_beta_multiplier(core.vgs_of_density(VDS_BIAS), built.core_width, built.core_units, r_b,
+                                low=1.01 * lowest * built.core_units * built.core_width,
+                                high=0.99 * highest * built.core_width)
+    i5 = i_b * built.tail_width / built.reference_width
+    i7 = i_b * built.m7_width / built.reference_width
+    density = (i5 / 2) / built.pair_width
+
+    # Look up the pair with its body effect, the others at VSB = 0
+    m2 = pair_point(body, density, VDS_PAIR, corner.vdd, built.input_dc)
+    if "error" in m2:
+        raise SizingError(f"as built at {corner.name}: {m2['error']}")
+    m2_top = pair_point(body, density, VDS_PAIR, corner.vdd, inputs.input_high)
+    m2_low = pair_point(body, density, VDS_LOW, corner.vdd, inputs.input_low)
+    m2_low_flat = body.by_density(density, VDS_LOW, 0.0)
+    m4 = load.by_density((i5 / 2) / built.load_width, VDS_LOAD)
+    m6 = m6_table.by_density(i7 / built.m6_width, VDS_M6)
+
+    # Take M5 at the VSD that the top of the input range leaves it, since it sits in triode at 0.2 V
+    vsd5 = VDS_TAIL if "error" in m2_top else max(VDS_TAIL, corner.vdd - inputs.input_high - m2_top["vgs"])
+    m5 = mirror.by_density(i5 / built.tail_width, vsd5)
+    m7 = mirror.by_density(i7 / built.m7_width, VDS_M7)
+
+    # Small-signal figures
+    gm1 = m2["gm"] * built.pair_width
+    gm6 = m6["gm"] * built.m6_width
+    cgd6 = m6["cgd"] * built.m6_width
+    c1 = ((m6["cgg"] - m6["cgd"]) * built.m6_width + m4["cgd"] * built.load_width
+          + m2["cgd"] * built.pair_width)
+    c2 = inputs.cl + m7["cgd"] * built.m7_width
+    cc = tables.mim_capacitance(built.cc_side, built.cc_side, corner.cap)
+    cc_effective = cc + cgd6 + inputs.wiring
+    gbw = gm1 / (TWO_PI * cc)
+    p2 = second_pole_hz(gm6, cc_effective, c1, c2)
+    rz = tables.resistance(built.rz_width, built.rz_length) * r_factor
+    r_unit = tables.resistance(built.ladder_width, built.ladder_length) * r_factor
+    gain1 = gm1 / (m2["gds"] * built.pair_width + m4["gds"] * built.load_width)
+    gain2 = gm6 / (m6["gds"] * built.m6_width + m7["gds"] * built.m7_width
+                   + 1.0 / (built.ladder_units * r_unit))
+
+    # Tap pole of the gain-2 code
+    half = built.ladder_units // 2
+    r_tap = tap_resistance(r_unit, half, built.ladder_units - half)
+    cgg_pair = m2["cgg"] * built.pair_width
+    c_fb = cgg_pair / 2 + built.fb_extra
+
+    # Headroom at both ends of the input range
+    top = float("nan")
+    if "error" not in m2_top:
+        top = pair_headroom(m5["vdsat"], m2_top["vgs"])
+    margin = float("nan")
+    if "error" not in m2_low:
+        margin = dr3_margin(inputs.input_low, m2_low["vgs"], m4["vgs"], m2_low["vdsat"], DR3_GUARD)
+    margin_flat = dr3_margin(inputs.input_low, m2_low_flat["vgs"], m4["vgs"], m2_low_flat["vdsat"], DR3_GUARD)
+    return {
+        "corner": corner, "i_b": i_b, "r_b": r_b, "i5": i5, "i7": i7, "density": density,
+        "m2": m2, "m2_top": m2_top, "m2_low": m2_low, "m4": m4, "m5": m5, "m6": m6, "m7": m7,
+        "gm1": gm1, "gm6": gm6, "cgd6": cgd6, "c1": c1, "c2": c2, "cc": cc, "cc_effective": cc_effective,
+        "gbw": gbw, "bw_g8": gm1 / (TWO_PI * cc_effective) / 8, "p2": p2, "rz": rz,
+        "rz_formula": nulling_resistor(cc, inputs.cl, c1, gm6), "zero": zero_hz(cc, rz, gm6),
+        "a1_db": 20 * math.log10(gain1), "a2_db": 20 * math.log10(gain2),
+        "a0_db": 20 * math.log10(gain1 * gain2), "r_unit": r_unit, "r_tap": r_tap,
+        "cgg_pair": cgg_pair, "c_fb": c_fb, "tap_pole": pole_hz(r_tap, c_fb), "crossover_g2": gbw / 2,
+        "headroom": top, "headroom_limit": corner.vdd - inputs.input_high, "dr3_margin": margin,
+        "dr3_margin_flat": margin_flat,
+    }
+
+
 # Report
 
 def section(title):
@@ -710,65 +960,257 @@ def print_tap_pole(tables, design, results, inputs):
             ("ff_cold", f"tap pole >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover", ok_relative)]
 
 
-def run(tables, inputs):
+# Circuit simulations that overrule a hand-calculation budget
+DECIDED_PM = "loop_g1, pm_g1 and pm_min at every corner"
+DECIDED_BW = "ac_g8, bw_g8 at every corner"
+DECIDED_GAIN = "gain_g8, gain_error_g8 at every corner"
+DECIDED_TAP = "loop_g1, pm_min over the four codes at every corner"
+
+
+def print_built_inputs(tables, built):
+    section("As built (sizes of circuits/, evaluated on the tables)")
+    rows = [
+        ("M1/M2", PAIR, built.pair_width, built.pair_length, "n-well on vdd"),
+        ("bias core", PAIR, built.core_width, built.core_length,
+         f"unit, K = {built.core_units} units with R_B, wells on their sources"),
+        ("M3/M4", LOAD, built.load_width, built.load_length, ""),
+        ("M5", TAIL, built.tail_width, built.mirror_length,
+         f"{built.tail_width / built.reference_width:g} units of the reference"),
+        ("M6", LOAD, built.m6_width, built.m6_length, ""),
+        ("M7", TAIL, built.m7_width, built.mirror_length,
+         f"{built.m7_width / built.reference_width:g} units of the reference"),
+        ("reference", TAIL, built.reference_width, built.mirror_length, "carries I_B"),
+    ]
+    table(["device", "type", "W um", "L um", "note"],
+          [[name, kind, f"{width:g}", f"{length:g}", note] for name, kind, width, length, note in rows])
+    passives = [
+        ("R_B", f"res_high_po w = {built.rb_width:g} l = {built.rb_length:g}",
+         f"{tables.resistance(built.rb_width, built.rb_length) / 1e3:.2f} kOhm"),
+        ("Rz", f"res_high_po w = {built.rz_width:g} l = {built.rz_length:g}",
+         f"{tables.resistance(built.rz_width, built.rz_length) / 1e3:.2f} kOhm"),
+        ("R_unit", f"res_high_po w = {built.ladder_width:g} l = {built.ladder_length:g}, "
+         f"{built.ladder_units} units", f"{tables.resistance(built.ladder_width, built.ladder_length) / 1e3:.2f} kOhm"),
+        ("Cc", f"cap_mim_m3_1 {built.cc_side:g} x {built.cc_side:g} um",
+         f"{tables.mim_capacitance(built.cc_side, built.cc_side, 'nom') * 1e12:.3f} pF"),
+    ]
+    table(["passive", "device", "tt, 27 C"], [list(row) for row in passives])
+    print("  Resistances were measured by ngspice in the tables run, Cc follows the kit's area and edge terms.")
+    print("  Mirror currents follow the width ratios, and only the pair carries a body effect.")
+
+
+def print_built_corners(results, inputs, built):
+    section("As built at the five corners")
+    rows = []
+    checks = []
+    for result in results:
+        corner = result["corner"]
+        ratio = result["p2"] / result["gbw"]
+        checks += [
+            Check("as built", corner.name, f"p2/GBW >= {P2_OVER_GBW_MIN}", ratio >= P2_OVER_GBW_MIN, DECIDED_PM),
+            Check("as built", corner.name, f"bw_g8 estimate >= {BW_G8_BUDGET / 1e6} MHz",
+                  result["bw_g8"] >= BW_G8_BUDGET, DECIDED_BW),
+            Check("as built", corner.name, f"A0 >= {A0_MIN_DB} dB", result["a0_db"] >= A0_MIN_DB, DECIDED_GAIN),
+        ]
+        rows.append([corner.name, f"{result['i_b'] * 1e6:.2f}", f"{result['i5'] * 1e6:.0f}",
+                     f"{result['i7'] * 1e6:.0f}", f"{result['gm1'] * 1e6:.0f}", f"{result['gm6'] * 1e3:.2f}",
+                     f"{result['gm6'] / result['i7']:.1f}", f"{result['cgd6'] * 1e15:.1f}",
+                     f"{result['c1'] * 1e15:.0f}", f"{result['cc'] * 1e12:.3f}", f"{result['gbw'] / 1e6:.1f}",
+                     f"{ratio:.2f}", f"{-result['zero'] / result['p2']:.2f}", f"{result['bw_g8'] / 1e6:.2f}",
+                     f"{result['a1_db']:.1f}+{result['a2_db']:.1f}={result['a0_db']:.1f}"])
+    table(["corner", "I_B uA", "I5 uA", "I7 uA", "gm1 uS", "gm6 mS", "M6 gm/ID", "Cgd6 fF", "C1 fF", "Cc pF",
+           "GBW MHz", "p2/GBW", "-z/p2", "bw_g8 est", "A1+A2=A0 dB"], rows)
+    print(f"  gm1 with the input at {built.input_dc:g} V; GBW = gm1/(2 pi Cc); p2 counts Cc + Cgd6 + "
+          f"{inputs.wiring * 1e15:.0f} fF wiring")
+    print("  bw_g8 est = gm1/(2 pi (Cc + Cgd6 + wiring))/8 in MHz; -z/p2 is the Rz zero over p2")
+    tt = results[0]
+    print(f"  Rz as built {tt['rz']:.0f} Ohm at tt, zero-on-p2 formula {tt['rz_formula']:.0f} Ohm")
+    print(f"  wanted: p2/GBW >= {P2_OVER_GBW_MIN}, bw_g8 est >= {BW_G8_BUDGET / 1e6} MHz, A0 >= {A0_MIN_DB} dB "
+          "(hand-calculation budgets, the circuit benches decide)")
+    return checks
+
+
+def print_built_headroom(results, inputs):
+    section("As built headroom, pair n-well on vdd")
+    rows = []
+    checks = []
+    for result in results:
+        corner = result["corner"]
+        top, low = result["m2_top"], result["m2_low"]
+        top_ok = result["headroom"] <= result["headroom_limit"]
+        tail_ok = result["m5"]["vdsat"] <= M5_VSDSAT_MAX
+        dr3_ok = result["dr3_margin"] >= 0
+        checks += [Check("as built", corner.name, f"top of range VSD,sat5 + VSG <= VDD - {inputs.input_high} V",
+                         top_ok),
+                   Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok),
+                   Check("as built", corner.name, "DR3 margin with body effect", dr3_ok)]
+        top_cells = ["n/a", "n/a"] if "error" in top else [f"{top['vsb']:.3f}", f"{top['vgs']:.3f}"]
+        if "error" in low:
+            low_cells = ["n/a", "n/a", f"{result['m4']['vgs']:.3f}", "n/a", "n/a"]
+        else:
+            vsd2 = inputs.input_low + low["vgs"] - result["m4"]["vgs"]
+            low_cells = [f"{low['vsb']:.3f}", f"{low['vgs']:.3f}", f"{result['m4']['vgs']:.3f}", f"{vsd2:+.3f}",
+                         f"{low['vdsat']:.3f}"]
+        rows.append([corner.name, f"{corner.vdd:.2f}", f"{result['i_b'] * 1e6:.2f}"] + top_cells
+                    + [f"{result['m5']['vdsat']:.3f}", verdict(tail_ok), f"{result['headroom']:.3f}",
+                       f"{result['headroom_limit']:.2f}", verdict(top_ok)] + low_cells
+                    + [f"{result['dr3_margin'] * 1e3:+.0f}", f"{result['dr3_margin_flat'] * 1e3:+.0f}",
+                       verdict(dr3_ok)])
+    print(f"  top, input {inputs.input_high} V: VSD,sat5 + VSG(pair) <= VDD - {inputs.input_high} V, "
+          f"with VSD,sat5 <= {M5_VSDSAT_MAX} V")
+    print(f"  bottom, input {inputs.input_low * 1e3:.2f} mV: VSD2 = Vin + VSG2 - VGS3 >= VSD,sat2 + "
+          f"{DR3_GUARD * 1e3:.0f} mV")
+    print("  VSB solves VSB = VDD - Vin - VSG(VSB); the flat column repeats DR3 at VSB = 0")
+    table(["corner", "VDD", "I_B uA", "VSBtop", "VSGtop", "VSDsat5", "", "sum", "limit", "",
+           "VSBlow", "VSG2", "VGS3", "VSD2", "VSDsat2", "DR3 mV", "flat mV", ""], rows)
+    for result in results:
+        for name in ("m2_top", "m2_low"):
+            if "error" in result[name]:
+                print(f"  {result['corner'].name}: no pair operating point: {result[name]['error']}")
+
+    # Name the three cases that the plan singles out
+    by_name = {r["corner"].name: r for r in results}
+    hot = by_name.get("ff_hot")
+    if hot is not None:
+        print(f"  DR3 margin at ff_hot, input {inputs.input_low * 1e3:.2f} mV: {hot['dr3_margin'] * 1e3:+.0f} mV "
+              f"with the body effect ({hot['dr3_margin_flat'] * 1e3:+.0f} mV at VSB = 0)")
+    for name in ("ss_cold", CROSSING.name):
+        result = by_name.get(name)
+        if result is not None:
+            spare = result["headroom_limit"] - result["headroom"]
+            print(f"  top of the range at {name}: {result['headroom']:.3f} V against "
+                  f"{result['headroom_limit']:.2f} V ({spare * 1e3:+.0f} mV), VSD,sat5 {result['m5']['vdsat']:.3f} V")
+    cold, crossing = by_name.get("ss_cold"), by_name.get(CROSSING.name)
+    if cold is not None and crossing is not None:
+        print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "
+              f"I_B {crossing['i_b'] * 1e6:.2f} uA, {crossing['i_b'] / cold['i_b']:.2f} times ss_cold")
+    return checks
+
+
+def print_built_tap(results, built):
+    section("As built tap pole at the gain-2 tap (DR4)")
+    half = built.ladder_units // 2
+    rows = []
+    for result in results:
+        rows.append([result["corner"].name, f"{result['r_unit'] / 1e3:.2f}", f"{result['r_tap'] / 1e3:.2f}",
+                     f"{result['cgg_pair'] * 1e15:.0f}", f"{result['c_fb'] * 1e15:.0f}",
+                     f"{result['tap_pole'] / 1e6:.0f}", f"{result['crossover_g2'] / 1e6:.1f}",
+                     f"{result['tap_pole'] / result['crossover_g2']:.1f}"])
+    print(f"  tap Thevenin {half}R || {built.ladder_units - half}R; C at fb = Cgg(M1)/2 + "
+          f"{built.fb_extra * 1e15:.0f} fF, with the input at {built.input_dc:g} V")
+    print("  assumed: Cgg of one pair device is halved because its source follows its gate in the closed loop,")
+    print(f"  and {built.fb_extra * 1e15:.0f} fF of sense gates and wiring at fb is an estimate, not a table figure")
+    table(["corner", "R_unit kOhm", "R_tap kOhm", "Cgg(M1) fF", "C_fb fF", "tap MHz", "g2 crossover MHz",
+           "ratio"], rows)
+    cold = next(r for r in results if r["corner"].name == "ff_cold")
+    ok_absolute = cold["tap_pole"] >= TAP_POLE_MIN
+    ok_relative = cold["tap_pole"] >= TAP_OVER_CROSSOVER * cold["crossover_g2"]
+    print(f"  ff_cold: tap pole {cold['tap_pole'] / 1e6:.0f} MHz >= {TAP_POLE_MIN / 1e6:.0f} MHz: "
+          f"{verdict(ok_absolute)}; >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover "
+          f"({TAP_OVER_CROSSOVER * cold['crossover_g2'] / 1e6:.0f} MHz): {verdict(ok_relative)}")
+    return [Check("as built", "ff_cold", f"tap pole >= {TAP_POLE_MIN / 1e6:.0f} MHz", ok_absolute, DECIDED_TAP),
+            Check("as built", "ff_cold", f"tap pole >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover",
+                  ok_relative, DECIDED_TAP)]
+
+
+def print_summary(checks):
+    section("Summary")
+    first = [c for c in checks if c.section == "first cut"]
+    built = [c for c in checks if c.section == "as built"]
+    print("  first cut I7 = 2 I5: FAIL (recorded failing case)")
+    print(f"  first cut I7 = 4 I5: {sum(c.ok for c in first)} of {len(first)} checks pass "
+          "(recorded, the as-built sizes replace it)")
+    print(f"  as built: {sum(c.ok for c in built)} of {len(built)} checks pass")
+    for check in first:
+        if not check.ok:
+            print(f"  missed in the first cut: {check.label()}")
+    for check in built:
+        if not check.ok and check.decided_by:
+            print(f"  missed in the hand calculation: {check.label()} (decided on the circuit by {check.decided_by})")
+    hard = [check for check in built if not check.ok and not check.decided_by]
+    for check in hard:
+        print(f"  FAIL as built: {check.label()}")
+    print("  All figures are a hand calculation on gm/ID tables, not a circuit simulation.")
+    if hard:
+        print("sizing: FAIL, as-built checks missed: " + ", ".join(c.label() for c in hard))
+    else:
+        print("sizing: pass, no as-built check missed outside the recorded first cut "
+              "and the hand-calculation budgets")
+    return exit_status(checks)
+
+
+def run(tables, inputs, built=None):
+    built = built or Built()
     print("baogainstage op-amp first cut from gm/ID tables")
     print("This is a hand-calculation model on ngspice DC tables, not a circuit simulation.")
     print(f"tables: {tables.directory} ({tables.index.get('ngspice', 'ngspice')})")
-    needs = {(device, corner.point, length) for device, length in inputs.lengths_needed()
+    needs = {(device, corner.point, length)
+             for device, length in inputs.lengths_needed() | built.lengths_needed()
              for corner in CORNERS + (CROSSING,)}
     tables.require(sorted(needs))
+    tables.require_body(sorted({(PAIR, corner.point, built.pair_length) for corner in CORNERS + (CROSSING,)}))
     print_inputs(inputs)
 
+    # Recorded first cut and its departure
     first = size(tables, replace(inputs, i7_over_i5=2.0))
     print_first_cut(tables, first)
-
     design = size(tables, inputs)
     if design.failure:
         raise SizingError(f"the departure I7 = {inputs.i7_over_i5:g} I5 cannot be sized: {design.failure}")
-    checks = [("tt", "I7 >= I5 (1 + CL/Cc)", print_design(design))]
+    procedure = [("tt", "I7 >= I5 (1 + CL/Cc)", print_design(design))]
     print_devices(tables, design)
     results = [evaluate(tables, design, corner) for corner in CORNERS]
-    checks += print_corners(results)
+    procedure += print_corners(results)
     crossing = evaluate(tables, design, CROSSING)
-    checks += print_headroom(results + [crossing], inputs)
+    procedure += print_headroom(results + [crossing], inputs)
     cold = next(r for r in results if r["corner"].name == "ss_cold")
     print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "
           f"I_B {crossing['i_b'] * 1e6:.2f} uA, {crossing['i_b'] / cold['i_b']:.2f} times ss_cold, "
           f"VSD,sat5 {crossing['vsdsat5'] / cold['vsdsat5']:.2f} times")
-    checks += print_tap_pole(tables, design, results, inputs)
+    procedure += print_tap_pole(tables, design, results, inputs)
+    checks = [Check("first cut", corner, name, ok) for corner, name, ok in procedure]
 
-    section("Summary")
-    failed = [f"{name} at {corner}" for corner, name, ok in checks if not ok]
-    print("  first cut I7 = 2 I5: FAIL (recorded failing case)")
-    print(f"  design I7 = {inputs.i7_over_i5:g} I5: {len(checks) - len(failed)} of {len(checks)} checks pass")
-    for item in failed:
-        print(f"  FAIL {item}")
-    print("  All figures are a first cut from gm/ID tables, not a circuit simulation.")
-    return not failed
+    # As built
+    print_built_inputs(tables, built)
+    built_results = [evaluate_built(tables, inputs, built, corner) for corner in CORNERS]
+    built_crossing = evaluate_built(tables, inputs, built, CROSSING)
+    checks += print_built_corners(built_results, inputs, built)
+    checks += print_built_headroom(built_results + [built_crossing], inputs)
+    checks += print_built_tap(built_results, built)
+    return print_summary(checks)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="First-cut sizing of the baogainstage op-amp from gm/ID tables",
-        epilog="Exit status: 0 when every check of the design passes, 2 when one fails, "
-               "1 when the tables are missing or incomplete.")
+        description="Sizing of the baogainstage op-amp from gm/ID tables: the procedure's first cut and the "
+                    "design as built",
+        epilog="Exit status: 1 when the tables are missing or garbled; 2 when an as-built check misses that "
+               "no circuit simulation decides; 0 otherwise. Misses of the recorded first cut and of the "
+               "hand-calculation budgets are printed and do not set the status.")
     parser.add_argument("--tables", default="build/tables", help="directory of tables and index.json")
-    parser.add_argument("--r-unit", type=float, default=6e3, help="ladder unit resistance, Ohm (nominal)")
-    parser.add_argument("--sense-cap", type=float, default=0.1e-12, help="sense-gate capacitance at fb, F")
-    parser.add_argument("--m6-length", type=float, default=Inputs.m6_length, help="M6 length, um")
-    parser.add_argument("--load-length", type=float, default=Inputs.load_length, help="M3/M4 length, um")
-    parser.add_argument("--tail-length", type=float, default=Inputs.tail_length, help="M5/M7 length, um")
-    parser.add_argument("--tail-gm-id", type=float, default=Inputs.tail_gm_id, help="M5/M7 gm/ID, S/A")
+    first_cut = parser.add_argument_group("first cut")
+    first_cut.add_argument("--r-unit", type=float, default=6e3, help="ladder unit resistance, Ohm (nominal)")
+    first_cut.add_argument("--sense-cap", type=float, default=0.1e-12, help="sense-gate capacitance at fb, F")
+    first_cut.add_argument("--m6-length", type=float, default=Inputs.m6_length, help="M6 length, um")
+    first_cut.add_argument("--load-length", type=float, default=Inputs.load_length, help="M3/M4 length, um")
+    first_cut.add_argument("--tail-length", type=float, default=Inputs.tail_length, help="M5/M7 length, um")
+    first_cut.add_argument("--tail-gm-id", type=float, default=Inputs.tail_gm_id, help="M5/M7 gm/ID, S/A")
+
+    # Add one option for every as-built size
+    as_built = parser.add_argument_group("as built (defaults are the netlists in circuits/)")
+    for item in fields(Built):
+        as_built.add_argument("--built-" + item.name.replace("_", "-"), dest="built_" + item.name,
+                              type=item.type,
+                              default=item.default, help=item.metadata["help"] + " (default %(default)s)")
     args = parser.parse_args(argv)
     inputs = Inputs(r_unit=args.r_unit, sense_cap=args.sense_cap, m6_length=args.m6_length,
                     load_length=args.load_length, tail_length=args.tail_length, tail_gm_id=args.tail_gm_id)
+    built = Built(**{item.name: getattr(args, "built_" + item.name) for item in fields(Built)})
     try:
         tables = Tables(args.tables)
-        passed = run(tables, inputs)
+        return run(tables, inputs, built)
     except (SizingError, Unreachable) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
-    return 0 if passed else 2
 
 
 if __name__ == "__main__":

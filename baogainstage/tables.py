@@ -30,6 +30,17 @@ POINTS = {
     "ff_85": ("ff", 85),
 }
 
+# Body-effect sweep of the input pair's device
+BODY_DEVICE = "pfet_01v8_lvt"
+BODY_LENGTH = 1.0
+VSB_VALUES = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+
+# res_high_po geometries measured at tt, 27 C; resistance is linear in length
+RESISTOR_WIDTHS = (1.0, 3.0)
+RESISTOR_LENGTHS = (5.0, 50.0)
+RESISTOR_POINT = "tt_27"
+RESISTOR_VOLTAGE = 1.0
+
 WIDTH = 10.0
 VGS_STEP = 0.01
 VGS_MAX = 1.8
@@ -59,6 +70,10 @@ def length_tag(length):
 
 def table_file(device, point, length):
     return f"{device}__{point}__{length_tag(length)}.npz"
+
+
+def body_file(device, point, length):
+    return f"{device}__{point}__{length_tag(length)}__vsb.npz"
 
 
 def kit_paths(pdk_root):
@@ -96,11 +111,29 @@ def all_instances():
     return nmos + pmos
 
 
+def body_instances():
+    """Yield (tag, vsb, vds) for the body-effect instances of every deck."""
+    index = 0
+    for vsb in VSB_VALUES:
+        for vds in VDS_VALUES:
+            yield f"b{index}", vsb, vds
+            index += 1
+
+
+def resistor_instances():
+    """Yield (tag, width, length) for the resistors of the tt deck."""
+    index = 0
+    for width in RESISTOR_WIDTHS:
+        for length in RESISTOR_LENGTHS:
+            yield f"r{index}", width, length
+            index += 1
+
+
 def inner_name(tag, device):
     return f"m.x{tag}.msky130_fd_pr__{device}"
 
 
-def write_deck(path, library, process, temps, raw_paths):
+def write_deck(path, library, process, temps, raw_paths, resistors=False):
     lines = [f"* gm/ID sweeps, {process}", f'.lib "{library}" {process}', ""]
 
     # Add gate and drain sources
@@ -120,6 +153,24 @@ def write_deck(path, library, process, temps, raw_paths):
         lines.append(f"x{tag} {drain} {gate} 0 0 sky130_fd_pr__{device} w={WIDTH} l={length}")
         saves.extend(f"@{inner_name(tag, device)}[{p}]" for p in MODEL_PARAMETERS)
     lines.append("")
+
+    # Add the body-effect instances, bulk above the source
+    for number, vsb in enumerate(VSB_VALUES):
+        lines.append(f"vbp{number} bp{number} 0 {vsb}")
+    for tag, vsb, vds in body_instances():
+        drain = f"dp{VDS_VALUES.index(vds)}"
+        bulk = f"bp{VSB_VALUES.index(vsb)}"
+        lines.append(f"x{tag} {drain} gp 0 {bulk} sky130_fd_pr__{BODY_DEVICE} w={WIDTH} l={BODY_LENGTH}")
+        saves.extend(f"@{inner_name(tag, BODY_DEVICE)}[{p}]" for p in MODEL_PARAMETERS)
+    lines.append("")
+
+    # Add resistors across fixed sources
+    if resistors:
+        for tag, width, length in resistor_instances():
+            lines.append(f"v{tag} n{tag} 0 {RESISTOR_VOLTAGE}")
+            lines.append(f"x{tag} n{tag} 0 0 sky130_fd_pr__res_high_po w={width} l={length}")
+            saves.append(f"i(v{tag})")
+        lines.append("")
 
     # Sweep every temperature in turn
     lines += [".control", "set num_threads=1", "set filetype=binary"]
@@ -248,12 +299,16 @@ def read_resistor_tc(parameter_dir):
 
 
 def read_passives(parameter_dir):
-    passives = {"res_high_po_rs_ohm_sq": {}, "cap_mim_m3_1_ca_f_um2": {}}
+    passives = {"res_high_po_rs_ohm_sq": {}, "cap_mim_m3_1_ca_f_um2": {}, "cap_mim_m3_1_dw_um": {}}
     for level in ("nom", "high", "low"):
         passives["res_high_po_rs_ohm_sq"][level] = read_parameter(
             parameter_dir / f"parameters_res_{level}.spice", "sw_sky130_fd_pr__res_high_po_rs")
         passives["cap_mim_m3_1_ca_f_um2"][level] = read_parameter(
             parameter_dir / f"parameters_cap_{level}.spice", "sw_cap_mim_ca")
+
+        # Read the MIM edge growth, which the kit adds to each drawn dimension
+        passives["cap_mim_m3_1_dw_um"][level] = 1e6 * read_parameter(
+            parameter_dir / f"parameters_cap_{level}.spice", "sw_cap_mim_dw")
     passives["res_high_po_tc"] = read_resistor_tc(parameter_dir)
     return passives
 
@@ -269,13 +324,15 @@ def start_run(ngspice, library, process, workdir):
     temps = [temp for p, temp in POINTS.values() if p == process]
     raws = [workdir / f"{process}_{point_name(process, t)}.raw" for t in temps]
     deck = workdir / f"{process}.sp"
-    write_deck(deck, library, process, temps, raws)
+    resistors = RESISTOR_POINT in [point_name(process, t) for t in temps]
+    write_deck(deck, library, process, temps, raws, resistors)
     handle = subprocess.Popen([ngspice, "-b", str(deck)], stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, cwd=workdir)
     log = []
     reader = threading.Thread(target=relay, args=(handle.stdout, log), daemon=True)
     reader.start()
-    print(f"{process}: ngspice started, {len(list(all_instances()))} sweeps at "
+    count = len(list(all_instances())) + len(list(body_instances()))
+    print(f"{process}: ngspice started, {count} sweeps at "
           + ", ".join(f"{t} C" for t in temps), flush=True)
     return {"process": process, "handle": handle, "reader": reader, "log": log,
             "temps": temps, "raws": raws}
@@ -296,8 +353,35 @@ def tail(text, lines=15):
     return "\n".join(text.splitlines()[-lines:])
 
 
+def save_body_table(raw, vgs, point, out_dir):
+    arrays = {name: np.zeros((len(VSB_VALUES), len(VDS_VALUES), vgs.size)) for name in QUANTITIES}
+    for tag, vsb, vds in body_instances():
+        for name, values in extract(raw, tag, BODY_DEVICE).items():
+            arrays[name][VSB_VALUES.index(vsb), VDS_VALUES.index(vds)] = values
+    name = body_file(BODY_DEVICE, point, BODY_LENGTH)
+    np.savez_compressed(out_dir / name, vgs=vgs, vds=np.array(VDS_VALUES), vsb=np.array(VSB_VALUES),
+                        width=WIDTH, **arrays)
+    return {"device": BODY_DEVICE, "point": point, "length": BODY_LENGTH, "file": name}
+
+
+def resistances(raw):
+    """Return the measured res_high_po resistances of one tt raw file."""
+    entries = []
+    for tag, width, length in resistor_instances():
+        key = f"v{tag}"
+        if key not in raw:
+            raise TableError(f"resistor sweep returned no current {key}")
+        current = float(np.median(np.abs(raw[key])))
+        if not np.isfinite(current) or current <= 0:
+            raise TableError(f"res_high_po w={width} l={length} returned no current")
+        entries.append({"w_um": width, "l_um": length, "ohm": RESISTOR_VOLTAGE / current})
+    return entries
+
+
 def save_tables(run, out_dir):
     files = []
+    body = []
+    resistors = []
     for temp, raw_path in zip(run["temps"], run["raws"]):
         raw = read_raw(raw_path)
         sweep = [name for name in raw if name.endswith("sweep")]
@@ -321,7 +405,10 @@ def save_tables(run, out_dir):
                 np.savez_compressed(out_dir / name, vgs=vgs, vds=np.array(VDS_VALUES),
                                     width=WIDTH, **arrays)
                 files.append({"device": device, "point": point, "length": length, "file": name})
-    return files
+        body.append(save_body_table(raw, vgs, point, out_dir))
+        if point == RESISTOR_POINT:
+            resistors = resistances(raw)
+    return files, body, resistors
 
 
 def build(out_dir, pdk_root):
@@ -336,6 +423,8 @@ def build(out_dir, pdk_root):
 
     # Run one deck per process section, two at a time
     files = []
+    body = []
+    resistors = []
     processes = sorted({process for process, _ in POINTS.values()}, key=["tt", "ss", "ff"].index)
     with tempfile.TemporaryDirectory(prefix="gmid_") as scratch:
         workdir = Path(scratch)
@@ -347,7 +436,10 @@ def build(out_dir, pdk_root):
                     running.append(start_run(ngspice, library, pending.pop(0), workdir))
                 run = running.pop(0)
                 finish_run(run)
-                files += save_tables(run, out_dir)
+                run_files, run_body, run_resistors = save_tables(run, out_dir)
+                files += run_files
+                body += run_body
+                resistors += run_resistors
                 print(f"{run['process']}: tables written ({time.monotonic() - started:.1f} s)", flush=True)
         finally:
             for run in running:
@@ -355,6 +447,8 @@ def build(out_dir, pdk_root):
                 run["handle"].wait()
 
     # Write the index
+    if not resistors:
+        raise TableError(f"no resistor measurements at {RESISTOR_POINT}")
     index = {
         "kit": str(library),
         "ngspice": version,
@@ -371,10 +465,14 @@ def build(out_dir, pdk_root):
         "points": {name: {"process": process, "temp_c": temp} for name, (process, temp) in POINTS.items()},
         "passives": passives,
         "files": files,
+        "body": {"device": BODY_DEVICE, "length_um": BODY_LENGTH, "vsb": list(VSB_VALUES),
+                 "note": "PMOS with its bulk VSB above its source", "files": body},
+        "resistors": {"device": "res_high_po", "point": RESISTOR_POINT, "entries": resistors},
     }
     (out_dir / "index.json").write_text(json.dumps(index, indent=1))
     elapsed = time.monotonic() - started
-    print(f"{len(files)} tables and index.json in {out_dir} ({elapsed:.1f} s)", flush=True)
+    print(f"{len(files)} tables, {len(body)} body-effect tables, {len(resistors)} resistors "
+          f"and index.json in {out_dir} ({elapsed:.1f} s)", flush=True)
     return index
 
 

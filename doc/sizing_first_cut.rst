@@ -5,15 +5,16 @@ The op-amp is sized by the two-stage Miller procedure, applied to gm/ID tables
 of the SKY130 1.8 V devices. The tables come from ngspice DC sweeps at the
 process and temperature points of the five corners, and the sizing script
 holds the tt sizes fixed while it moves the bias, the resistors and the MIM
-capacitor to each corner. You rebuild both with::
+capacitor to each corner. You rebuild both, and run the tests of the script,
+with::
 
    python3 -m baogainstage.tables --out build/tables
    python3 -m baogainstage.sizing --tables build/tables
+   python3 -m pytest -q tests/test_sizing.py
 
-The figures below were printed by these two commands (ngspice-45, sky130A,
-M3/M4 and M6 at L = 1 um). They are a hand calculation on the tables, not a
-circuit simulation, and the script exits with status 2 while any check of the
-design fails.
+The figures below were printed by these commands (ngspice-45, sky130A, M3/M4
+and M6 at L = 1 um in the first cut). They are a hand calculation on the
+tables, not a circuit simulation.
 
 The procedure's own cut
 -----------------------
@@ -108,3 +109,118 @@ is read as met.
    * - Tap pole at gain 2, ff_cold
      - at least 150 MHz and 4 times the 36.9 MHz crossover
      - 123 MHz with R_unit = 6 kOhm and 131 fF at fb
+
+The design as built
+-------------------
+
+The netlists in circuits/ answer these items with other sizes. The pair is
+32/1 um with its n-well on vdd, M3/M4 are 48/2 um, M6 is 256/1 um, M7 is
+128/1 um, Cc is 23.5 x 23.5 um of cap_mim_m3_1 and the ladder units are
+res_high_po 3 x 50 um. The script evaluates these sizes, which are the
+defaults of its ``--built-*`` options, on the same tables. For the pair the
+tables run also sweeps pfet_01v8_lvt at L = 1 um with VSB from 0 to 1.5 V, and
+the script solves VSB = VDD - Vin - VSG(VSB) at each input. The same run
+measures the res_high_po resistances at tt (R_B 13.37 kOhm, Rz 2.00 kOhm,
+ladder unit 5.55 kOhm). GBW is gm1/(2 pi Cc) with gm1 at an input of 0.1 V.
+
+.. list-table:: As built at each corner
+   :header-rows: 1
+
+   * - Corner
+     - gm1 (uS)
+     - gm6 (mS)
+     - Cgd6 (fF)
+     - C1 (fF)
+     - GBW (MHz)
+     - p2/GBW
+     - DR3 margin (mV)
+     - Tap pole (MHz)
+   * - tt
+     - 384
+     - 4.98
+     - 66.1
+     - 1334
+     - 54.7
+     - 2.61
+     - +83
+     - 180
+   * - ss_cold
+     - 348
+     - 4.18
+     - 63.6
+     - 1346
+     - 44.0
+     - 2.82
+     - +212
+     - 188
+   * - ss_hot
+     - 315
+     - 4.10
+     - 63.9
+     - 1299
+     - 39.9
+     - 3.12
+     - +53
+     - 153
+   * - ff_cold
+     - 488
+     - 6.17
+     - 68.4
+     - 1384
+     - 78.6
+     - 2.10
+     - +121
+     - 222
+   * - ff_hot
+     - 434
+     - 5.93
+     - 68.8
+     - 1341
+     - 70.0
+     - 2.31
+     - -48
+     - 184
+
+At ff_hot with the input at 18.75 mV the body effect lifts VSG2 to 0.787 V,
+so VSD2 is 0.276 V against a VSD,sat2 of 0.273 V. The pair is just saturated
+but the 50 mV guard is missed by 48 mV. With the bulk on the source the
+margin would be -269 mV.
+
+At the top of the input range (0.5 V) the pair and M5 fit below VDD with
+79 mV to spare at ss_cold. At the crossing of ss, 1.62 V and -40 C with low
+resistance, I_B rises to 9.23 uA and only 14 mV is left. M5 runs at
+2.4 uA/um at tt (gm/ID near 6 S/A), so its VSD,sat is 0.175 V at ss_cold and
+0.214 V at the crossing, above the 0.15 V that the budget gives it.
+
+The tap pole takes the capacitance at fb as half the Cgg of one pair device,
+because its source follows its gate in the closed loop, plus 20 fF for the
+sense gates and wiring. The 20 fF is an estimate, not a table figure. At
+ff_cold the pole is 222 MHz, 5.7 times the 39.3 MHz gain-2 crossover.
+
+Exit status
+-----------
+
+The script exits with 1 when the tables are missing or garbled. Its summary
+prints every missed check under one of three headings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Heading
+     - Checks
+     - Effect on the exit status
+   * - missed in the first cut
+     - both procedure cuts, kept as recorded cases
+     - none
+   * - missed in the hand calculation
+     - as-built budgets that a bench decides at every corner (p2/GBW and the
+       tap pole by loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8)
+     - none
+   * - FAIL as built
+     - as-built headroom checks, which no bench covers
+     - exit 2
+
+In the run above p2/GBW at ff_cold (2.10 against 2.2) is missed in the hand
+calculation. The as-built checks that miss are M5 VSD,sat <= 0.15 V, at every
+corner and at the crossing, and the DR3 margin at ff_hot. The script therefore
+exits with 2.

@@ -23,6 +23,11 @@ def write(path, columns):
     return path
 
 
+def columns_of(path):
+    waveform = read_wrdata(path)
+    return {name: waveform.column(name).copy() for name in waveform.names}
+
+
 def grid(stop, step, *breaks):
     """Uneven time steps around step, with the breakpoints added."""
     count = int(stop / step) + 2
@@ -185,6 +190,23 @@ def test_function_reports_each_gain_and_the_worst(tmp_path):
     assert figures["error_g4_pct"] == pytest.approx(2.5, rel=1e-4)
     assert figures["error_g8_pct"] == pytest.approx(1.25, rel=1e-4)
     assert figures["error_pct"] == pytest.approx(2.5, rel=1e-4)
+    assert figures["gain_g4"] == pytest.approx(3.9, rel=1e-4)
+    assert figures["gain_g8"] == pytest.approx(7.9, rel=1e-4)
+
+
+def test_function_ignores_an_input_kick_at_a_code_change(tmp_path):
+    slopes = {(0, 0): 1.0, (0, 1): 2.0, (1, 0): 4.0, (1, 1): 8.0}
+    path = function_record(tmp_path, slopes)
+    waveform = columns_of(path)
+    time, inp = waveform["time"], waveform["inp"]
+
+    # dip inp 50 mV for 10 ns where code 11 starts, below its lower level
+    code_11 = np.flatnonzero((waveform["g1"] > 0.9) & (waveform["g0"] > 0.9))[0]
+    kick = (time >= time[code_11]) & (time < time[code_11] + 10e-9)
+    inp[kick] -= 0.05
+    write(path, waveform)
+    figures = measure.measure_function(path)
+    assert figures["error_g8_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_function_needs_two_levels_per_code(tmp_path):
@@ -312,6 +334,25 @@ def test_wakeup_numbers_across_files(tmp_path):
     second = wakeup_record(tmp_path / "second.txt", [(5e-6, 10e-6, 1.35, 0, 0.2e-6, 1.2, 0.15)])
     figures = measure.measure_wakeup([first, second])
     assert figures["settle_2_us"] == pytest.approx(settle_us(1.35, 1.2, 0.2e-6), abs=2e-3)
+
+
+def test_wakeup_reference_from_an_earlier_level_of_the_same_interval(tmp_path):
+    # the bench records 1.2 V at 0.15 V, moves to 0.125 V (out 1.0 V), then sleeps
+    wakes = [(5e-6, 10e-6, 1.0, 0, 0.1e-6, 1.2, 0.15)]
+    path = wakeup_record(tmp_path / "wakeup.txt", wakes)
+    waveform = columns_of(path)
+    time = waveform["time"]
+    moved = (time >= 3e-6) & (time < 5e-6)
+    waveform["inp"][moved] = 0.125
+    waveform["out"][moved] = 1.0
+
+    # a later level of the wake-up's own interval must not end its window
+    later = time >= 20e-6
+    waveform["inp"][later] = 0.1
+    waveform["out"][later] = 0.8
+    write(path, waveform)
+    figures = measure.measure_wakeup([path])
+    assert figures["settle_1_us"] == pytest.approx(settle_us(1.0, 1.2, 0.1e-6), abs=2e-3)
 
 
 def test_wakeup_needs_an_earlier_reference(tmp_path):

@@ -68,6 +68,50 @@ def test_dr3_margin_value_and_sign():
     assert sizing.dr3_margin(0.01875, 0.60, 0.55, 0.10, guard=0.0) == pytest.approx(0.06875 - 0.10)
 
 
+def test_source_bulk_voltage_with_linear_body():
+    # VSG = 0.40 + 0.2 VSB gives 1.2 VSB = 1.98 - 0.01875 - 0.40
+    vsb = sizing.source_bulk_voltage(lambda v: 0.40 + 0.2 * v, 1.98, 0.01875)
+    assert vsb == pytest.approx(1.56125 / 1.2, abs=1e-9)
+    assert vsb == pytest.approx(1.301042, abs=1e-6)
+
+
+def test_source_bulk_voltage_with_square_root_body():
+    gamma, phi = 0.4, 0.8
+
+    def vsg(vsb):
+        return 0.6 + gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
+
+    # Solve s^2 + gamma s - (VDD - Vin - 0.6 + gamma sqrt(phi) + phi) = 0 with s = sqrt(phi + VSB)
+    constant = 1.62 - 0.5 - 0.6 + gamma * math.sqrt(phi) + phi
+    root = (-gamma + math.sqrt(gamma ** 2 + 4 * constant)) / 2
+    vsb = sizing.source_bulk_voltage(vsg, 1.62, 0.5)
+    assert vsb == pytest.approx(root ** 2 - phi, abs=1e-9)
+    assert vsb + vsg(vsb) == pytest.approx(1.12, abs=1e-9)
+
+
+def test_source_bulk_voltage_outside_table_is_unreachable():
+    with pytest.raises(sizing.Unreachable, match="above VDD"):
+        sizing.source_bulk_voltage(lambda v: 1.2, 1.62, 0.5)
+    with pytest.raises(sizing.Unreachable, match="above the tabled"):
+        sizing.source_bulk_voltage(lambda v: 0.1, 1.98, 0.0, high=1.5)
+
+
+def test_dr3_margin_with_body_effect():
+    def vsg(vsb):
+        return 0.40 + 0.2 * vsb
+
+    # Bulk on VDD: VSG2 = 0.660208, VSD2 = 0.228958, margin = 0.228958 - 0.10 - 0.05
+    vsb = sizing.source_bulk_voltage(vsg, 1.98, 0.01875)
+    margin = sizing.dr3_margin(0.01875, vsg(vsb), 0.45, 0.10)
+    assert vsg(vsb) == pytest.approx(0.660208, abs=1e-6)
+    assert margin == pytest.approx(0.078958, abs=1e-6)
+
+    # Bulk on the source loses the 0.26 V that the body effect adds
+    flat = sizing.dr3_margin(0.01875, vsg(0.0), 0.45, 0.10)
+    assert flat == pytest.approx(-0.18125, abs=1e-9)
+    assert margin - flat == pytest.approx(0.2 * vsb, abs=1e-9)
+
+
 def test_tap_resistance_of_gain2_tap():
     assert sizing.tap_resistance(6e3, 4, 4) == pytest.approx(12e3)
     assert sizing.tap_resistance(6e3, 2, 6) == pytest.approx(9e3)
@@ -77,6 +121,24 @@ def test_tap_resistance_of_gain2_tap():
 def test_tap_pole():
     assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(1 / (2 * math.pi * 12e3 * 0.13e-12))
     assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(102.0e6, rel=1e-3)
+
+
+def test_tap_pole_as_built():
+    # 4R || 4R with R = 5.55 kOhm, 120 fF of Cgg halved plus 20 fF
+    r_tap = sizing.tap_resistance(5.55e3, 4, 4)
+    assert r_tap == pytest.approx(11.1e3)
+    assert sizing.pole_hz(r_tap, 120e-15 / 2 + 20e-15) == pytest.approx(179.2e6, rel=1e-3)
+
+
+def test_exit_status_by_kind_of_miss():
+    def check(section, ok, decided_by=""):
+        return sizing.Check(section, "ff_hot", "x", ok, decided_by)
+
+    assert sizing.exit_status([]) == 0
+    assert sizing.exit_status([check("first cut", False), check("as built", True)]) == 0
+    assert sizing.exit_status([check("as built", False, "loop_g1"), check("as built", True)]) == 0
+    assert sizing.exit_status([check("first cut", False), check("as built", False)]) == 2
+    assert sizing.exit_status([check("as built", False), check("as built", False, "ac_g8")]) == 2
 
 
 def test_resistor_temperature_factor():
@@ -142,17 +204,47 @@ def ekv_arrays(vt, kp, length, temp):
     }
 
 
+GAMMA = 0.35
+PHI = 0.8
+VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.5])
+RESISTORS = [{"w_um": 1.0, "l_um": 5.0, "ohm": 2003.84}, {"w_um": 1.0, "l_um": 50.0, "ohm": 16621.07},
+             {"w_um": 3.0, "l_um": 5.0, "ohm": 677.36}, {"w_um": 3.0, "l_um": 50.0, "ohm": 5546.52}]
+
+
+def body_arrays(vt, kp, length, temp, vsb_values=VSB):
+    """Stack EKV arrays whose threshold grows with VSB."""
+    slices = [ekv_arrays(vt + GAMMA * (math.sqrt(PHI + vsb) - math.sqrt(PHI)), kp, length, temp)
+              for vsb in vsb_values]
+    arrays = {key: np.stack([item[key] for item in slices]) for key in sizing.QUANTITY_KEYS}
+    arrays.update(vgs=VGS, vds=VDS, width=np.array(WIDTH), vsb=np.asarray(vsb_values))
+    return arrays
+
+
+def corner_model(device, process, temp):
+    vt, kp = DEVICE_MODEL[device]
+    return vt + VT_SHIFT[process] - 0.002 * (temp - 27), kp * (300 / (temp + 273)) ** 1.5
+
+
 def write_tables(directory, skip=None):
     files = []
-    for device, (vt, kp) in DEVICE_MODEL.items():
+    for device in DEVICE_MODEL:
         for length in tables.DEVICES[device][1]:
             for point, (process, temp) in tables.POINTS.items():
                 name = tables.table_file(device, point, length)
                 if name == skip:
                     continue
-                shift = VT_SHIFT[process] - 0.002 * (temp - 27)
-                np.savez(directory / name, **ekv_arrays(vt + shift, kp * (300 / (temp + 273)) ** 1.5, length, temp))
+                np.savez(directory / name, **ekv_arrays(*corner_model(device, process, temp), length, temp))
                 files.append({"device": device, "point": point, "length": length, "file": name})
+
+    # Add the body-effect tables of the pair
+    body = []
+    for point, (process, temp) in tables.POINTS.items():
+        name = tables.body_file(tables.BODY_DEVICE, point, tables.BODY_LENGTH)
+        if name == skip:
+            continue
+        np.savez(directory / name, **body_arrays(*corner_model(tables.BODY_DEVICE, process, temp),
+                                                 tables.BODY_LENGTH, temp))
+        body.append({"device": tables.BODY_DEVICE, "point": point, "length": tables.BODY_LENGTH, "file": name})
     index = {
         "devices": {device: {"polarity": polarity, "lengths_um": list(lengths)}
                     for device, (polarity, lengths) in tables.DEVICES.items()},
@@ -160,9 +252,12 @@ def write_tables(directory, skip=None):
         "passives": {
             "res_high_po_rs_ohm_sq": {"nom": 325.0, "high": 370.0, "low": 277.0},
             "cap_mim_m3_1_ca_f_um2": {"nom": 2e-15, "high": 2.23e-15, "low": 1.78e-15},
+            "cap_mim_m3_1_dw_um": {"nom": 0.15, "high": 0.245, "low": 0.055},
             "res_high_po_tc": {"tc1": 0.514e-3, "tc2": 1.22e-6, "tnom": 30.0},
         },
         "files": files,
+        "body": {"device": tables.BODY_DEVICE, "length_um": tables.BODY_LENGTH, "vsb": VSB.tolist(), "files": body},
+        "resistors": {"device": "res_high_po", "point": "tt_27", "entries": RESISTORS},
     }
     (directory / "index.json").write_text(json.dumps(index))
     return directory
@@ -197,6 +292,53 @@ def test_lookup_interpolates_between_drain_voltages():
     assert table.at_vds(0.05)["vdsat"][0] == pytest.approx(0.1)
 
 
+def test_body_table_interpolates_in_vsb():
+    table = sizing.BodyTable(body_arrays(0.45, 90e-6, 1.0, 27), "synthetic")
+    density = table.slices[0].by_gm_id(10.0, 0.5)["id_w"]
+    flat = table.by_density(density, 0.5, 0.0)["vgs"]
+    steep = table.by_density(density, 0.5, 0.6)["vgs"]
+    middle = table.by_density(density, 0.5, 0.45)["vgs"]
+
+    # The threshold shift carries into VSG at a fixed density
+    assert steep - flat == pytest.approx(GAMMA * (math.sqrt(PHI + 0.6) - math.sqrt(PHI)), abs=2e-3)
+    assert middle == pytest.approx(np.interp(0.45, VSB, [table.by_density(density, 0.5, v)["vgs"] for v in VSB]))
+    with pytest.raises(sizing.Unreachable, match="VSB 1.600 V outside"):
+        table.by_density(density, 0.5, 1.6)
+
+
+def test_body_table_rejects_bad_vsb_axis():
+    arrays = body_arrays(0.45, 90e-6, 1.0, 27)
+    arrays["vsb"] = arrays["vsb"][::-1]
+    with pytest.raises(sizing.SizingError, match="not increasing"):
+        sizing.BodyTable(arrays, "synthetic")
+
+
+def test_resistance_and_mim_from_tables(tmp_path):
+    write_tables(tmp_path)
+    loaded = sizing.Tables(tmp_path)
+
+    # Linear in length: 2003.84 + 35/45 of (16621.07 - 2003.84)
+    assert loaded.resistance(1.0, 40.0) == pytest.approx(13372.79, abs=0.01)
+    assert loaded.resistance(3.0, 50.0) == pytest.approx(5546.52)
+    with pytest.raises(sizing.SizingError, match="w = 2 um"):
+        loaded.resistance(2.0, 40.0)
+    with pytest.raises(sizing.SizingError, match="outside"):
+        loaded.resistance(1.0, 60.0)
+
+    # The plate grows by dw on each side
+    assert loaded.mim_capacitance(23.5, 23.5, "nom") == pytest.approx(2e-15 * 23.65 ** 2)
+    assert loaded.mim_capacitance(23.5, 23.5, "high") == pytest.approx(1.2573e-12, rel=1e-4)
+
+
+def test_built_defaults_are_the_netlist_sizes():
+    built = sizing.Built()
+    assert (built.pair_width, built.pair_length, built.core_width, built.core_units) == (32.0, 1.0, 8.0, 4)
+    assert (built.load_width, built.load_length, built.m6_width, built.m7_width) == (48.0, 2.0, 256.0, 128.0)
+    assert (built.tail_width, built.reference_width, built.rb_length, built.rz_length) == (32.0, 4.0, 40.0, 5.0)
+    assert (built.ladder_width, built.ladder_length, built.ladder_units, built.cc_side) == (3.0, 50.0, 8, 23.5)
+    assert built.fb_extra == pytest.approx(20e-15)
+
+
 def test_full_run_on_synthetic_tables(tmp_path, capsys):
     write_tables(tmp_path)
     code = sizing.main(["--tables", str(tmp_path)])
@@ -208,6 +350,23 @@ def test_full_run_on_synthetic_tables(tmp_path, capsys):
     for name in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_low_r"):
         assert f"  {name} " in output
     assert "tap pole" in output
+
+    # The as-built section and a status that matches its misses
+    assert "As built at the five corners" in output
+    assert "DR3 margin at ff_hot, input 18.75 mV" in output
+    assert "top of the range at ss_cold_low_r" in output
+    assert (code == 2) == ("FAIL as built" in output)
+    assert output.strip().splitlines()[-1].startswith("sizing: ")
+
+
+def test_built_option_changes_the_as_built_figures(tmp_path, capsys):
+    write_tables(tmp_path)
+    sizing.main(["--tables", str(tmp_path)])
+    default = capsys.readouterr().out
+    sizing.main(["--tables", str(tmp_path), "--built-fb-extra", "200e-15"])
+    loaded = capsys.readouterr().out
+    assert "Cgg(M1)/2 + 20 fF" in default
+    assert "Cgg(M1)/2 + 200 fF" in loaded
 
 
 # Missing and broken tables
@@ -237,6 +396,31 @@ def test_garbled_index_fails(tmp_path, capsys):
     (tmp_path / "index.json").write_text("{ not json")
     assert sizing.main(["--tables", str(tmp_path)]) == 1
     assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_index_without_body_tables_fails(tmp_path, capsys):
+    write_tables(tmp_path)
+    index = json.loads((tmp_path / "index.json").read_text())
+    del index["body"]
+    (tmp_path / "index.json").write_text(json.dumps(index))
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    assert "no 'body' entry" in capsys.readouterr().err
+
+
+def test_garbled_resistor_entry_fails(tmp_path, capsys):
+    write_tables(tmp_path)
+    index = json.loads((tmp_path / "index.json").read_text())
+    index["resistors"]["entries"][0]["ohm"] = "many"
+    (tmp_path / "index.json").write_text(json.dumps(index))
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_missing_body_table_fails(tmp_path, capsys):
+    write_tables(tmp_path, skip=tables.body_file("pfet_01v8_lvt", "ff_85", 1.0))
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "body-effect tables incomplete" in error and "pfet_01v8_lvt ff_85 L=1.0" in error
 
 
 # Table builder checks that need no simulator
@@ -279,6 +463,34 @@ def test_read_raw_without_points_fails(tmp_path):
         tables.read_raw(path)
     with pytest.raises(tables.TableError, match="no data"):
         tables.read_raw(tmp_path / "absent.raw")
+
+
+def test_deck_holds_body_and_resistor_instances(tmp_path):
+    deck = tmp_path / "tt.sp"
+    tables.write_deck(deck, "kit.lib", "tt", [27], [tmp_path / "tt.raw"], resistors=True)
+    text = deck.read_text()
+    assert "vbp5 bp5 0 1.5" in text
+    assert "xb0 dp0 gp 0 bp0 sky130_fd_pr__pfet_01v8_lvt w=10.0 l=1.0" in text
+    assert "xr3 nr3 0 0 sky130_fd_pr__res_high_po w=3.0 l=50.0" in text
+    assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 4 * 3 + 6 * 3
+
+    # Only the tt deck carries the resistors
+    tables.write_deck(deck, "kit.lib", "ss", [-40, 85], [tmp_path / "a.raw", tmp_path / "b.raw"])
+    assert "res_high_po" not in deck.read_text()
+
+
+def test_resistances_from_currents():
+    raw = {"vr0": np.array([-1 / 2000.0] * 3), "vr1": np.array([-1 / 16000.0] * 3),
+           "vr2": np.array([-1 / 700.0] * 3), "vr3": np.array([-1 / 5550.0] * 3)}
+    entries = tables.resistances(raw)
+    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0)]
+    assert [e["ohm"] for e in entries] == pytest.approx([2000.0, 16000.0, 700.0, 5550.0])
+    del raw["vr2"]
+    with pytest.raises(tables.TableError, match="no current vr2"):
+        tables.resistances(raw)
+    raw["vr2"] = np.zeros(3)
+    with pytest.raises(tables.TableError, match="w=3.0 l=5.0 returned no current"):
+        tables.resistances(raw)
 
 
 def test_extract_fails_on_missing_vector():

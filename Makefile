@@ -1,0 +1,49 @@
+# baogainstage build, design and sign-off targets
+
+PYTHON ?= python3
+CONFIG := signoff/baogainstage.toml
+BENCH ?= function
+CORNER ?= tt
+CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 wakeup startup isolation swing_g8
+CROSSING_CORNERS := ff_hot_low_vdd ss_cold_res_low ss_hot_res_low ff_cold_res_high ff_hot_res_high
+
+.PHONY: setup tables sizing sim test signoff check crossings pending
+
+# Install the Python package and its test runner
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+# Build gm/ID tables by ngspice sweeps of the four core devices
+tables:
+	$(PYTHON) -m baogainstage.tables --out build/tables
+
+# Apply the two-stage Miller procedure to the tables
+sizing: tables
+	$(PYTHON) -m baogainstage.sizing --tables build/tables
+
+# Run one bench at one corner, for example make sim BENCH=step_g2 CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# The project's test command: unit tests, then the whole sign-off
+check: test signoff pending
+
+# Run the shortest benches once at the crossings of the specification's ranges
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
+	  done; \
+	done

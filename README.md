@@ -1,0 +1,83 @@
+# baogainstage
+
+baogainstage is a hard-macro programmable-gain amplifier for the SAR ADC input
+path of a microcontroller, on SKY130 1.8 V devices. It amplifies an input of
+0 to 0.5 V by 1, 2, 4 or 8 into the ADC's 2 pF sampling capacitor, over a
+supply of 1.62 to 1.98 V and -40 to 85 C, with no trim. In power-down it draws
+tens of nanoamperes and leaves its output high-impedance, and it wakes up in
+well under a microsecond.
+
+```
+ inp ──►│+ pga_core ────────────── vo ──[isolation gate]── out ──► ADC (2 pF)
+        │  constant-gm bias, two-stage Miller op-amp,  │
+ fbx ──►│- Cc + Rz, power-down clamps                   ▼
+  ▲                                  pga_ladder: vo ─R─R─R─R─┬─R─R─┬─R─┬─R─ ref
+  │   sense gates (no DC current)                   tap1 = vo  tap2  tap4  tap8
+  └──────────── one of tap1, tap2, tap4, tap8 ◄── sel[3:0] ◄── pga_ctrl ◄── g1 g0 pd
+```
+
+The gain switches sit in the sense path, where no DC current flows, so their
+resistance never enters the gain. The ladder runs from the op-amp output to
+`ref` with no switch in series, and the untrimmed gain error is set by loop
+gain and resistor matching alone. The output pin is joined to the op-amp by an
+isolation gate outside the loop, which opens in power-down. The bias core is a
+PMOS of the input pair's flavour, length and current density, so the pair's
+gm follows 1/R_B and the bandwidth holds across corners.
+
+## Results
+
+All figures are from the whole sign-off run of this revision on the schematic
+(every block as transistors, with junction areas and estimated wire loads),
+made by `make check`; none comes from a model or an extracted layout yet. The
+worst corner is named. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with
+resistors and capacitors high on the slow corners and low on the fast ones.
+
+RESULTS_TABLE
+
+The rows that are not met or not built yet are listed in `signoff/pending`,
+which CI prints.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and logic supply |
+| vss | supply | 0 V | ground, substrate |
+| ref | input | 0 V | ladder return and signal reference, tied to the ADC's quiet ground |
+| inp | input | 0 to 0.5 V | signal input |
+| out | output | 0.15 to 1.35 V | amplified output, high-impedance when pd = 1 |
+| g1, g0 | input | logic | gain code 00, 01, 10, 11 for gains 1, 2, 4, 8 (static) |
+| pd | input | logic | 1 = power-down (static) |
+
+## Getting started
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+pip, and the sign-off command `signoff`, which judges every row of the
+specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+Until the layout, the model and the logic are built, the run ends SIGNOFF FAIL
+on those rows, which stand in `signoff/pending`.
+
+Run the function bench at tt, which prints the measured gain of each code:
+
+    make setup sim
+
+Run the tests and the whole sign-off, then print the pending list:
+
+    make setup check
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE with the reason for each size |
+| benches/ | plain ngspice testbenches, one a figure group |
+| baogainstage/ | gm/ID tables, the sizing procedure and the waveform measurements |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | design review, design failures and the crossing runs |
+
+Other targets: `make tables` and `make sizing` build the gm/ID tables and
+print the two-stage Miller first cut, `make sim BENCH=step_g2 CORNER=ss_cold`
+runs one bench at one corner, and `make crossings` runs the shortest benches
+at the crossings of the specification's ranges.
