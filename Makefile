@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/baogainstage.toml
 BENCH ?= function
 CORNER ?= tt
-CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 wakeup startup isolation swing_g8
+CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8
 CROSSING_CORNERS := ff_hot_low_vdd ss_cold_res_low ss_hot_res_low ff_cold_res_high ff_hot_res_high
 
 .PHONY: setup tables sizing sim test signoff check crossings pending
@@ -36,7 +36,7 @@ pending:
 	@cat signoff/pending
 
 # The project's test command: unit tests, then the whole sign-off
-check: test signoff pending
+check: test sizing signoff pending
 
 # Run the shortest benches once at the crossings of the specification's ranges
 crossings:

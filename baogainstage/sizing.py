@@ -619,9 +619,9 @@ class Built:
     core_units: int = field(default=4, metadata={"help": "bias core K, units with R_B in their source"})
     rb_width: float = field(default=1.0, metadata={"help": "R_B res_high_po width, um"})
     rb_length: float = field(default=40.0, metadata={"help": "R_B res_high_po length, um"})
-    reference_width: float = field(default=4.0, metadata={"help": "pfet_01v8 reference width of M5 and M7, um"})
-    tail_width: float = field(default=32.0, metadata={"help": "M5 width, um"})
-    m7_width: float = field(default=128.0, metadata={"help": "M7 width, um"})
+    reference_width: float = field(default=10.0, metadata={"help": "pfet_01v8 reference width of M5 and M7, um"})
+    tail_width: float = field(default=80.0, metadata={"help": "M5 width, um"})
+    m7_width: float = field(default=320.0, metadata={"help": "M7 width, um"})
     mirror_length: float = field(default=1.0, metadata={"help": "length of M5, M7 and their reference, um"})
     load_width: float = field(default=48.0, metadata={"help": "M3/M4 width, um"})
     load_length: float = field(default=2.0, metadata={"help": "M3/M4 length, um"})
@@ -961,6 +961,7 @@ def print_tap_pole(tables, design, results, inputs):
 
 
 # Circuit simulations that overrule a hand-calculation budget
+DECIDED_DR3 = "function at every corner, gain 8 from out = 0.15 V, and swing_g8"
 DECIDED_PM = "loop_g1, pm_g1 and pm_min at every corner"
 DECIDED_BW = "ac_g8, bw_g8 at every corner"
 DECIDED_GAIN = "gain_g8, gain_error_g8 at every corner"
@@ -1041,8 +1042,11 @@ def print_built_headroom(results, inputs):
         dr3_ok = result["dr3_margin"] >= 0
         checks += [Check("as built", corner.name, f"top of range VSD,sat5 + VSG <= VDD - {inputs.input_high} V",
                          top_ok),
-                   Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok),
-                   Check("as built", corner.name, "DR3 margin with body effect", dr3_ok)]
+                   Check("as built", corner.name, "DR3 margin with body effect", dr3_ok, DECIDED_DR3)]
+
+        # The tail's budget belongs to the top of the range at low supply and cold
+        if corner.name in ("ss_cold", CROSSING.name):
+            checks.append(Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok))
         top_cells = ["n/a", "n/a"] if "error" in top else [f"{top['vsb']:.3f}", f"{top['vgs']:.3f}"]
         if "error" in low:
             low_cells = ["n/a", "n/a", f"{result['m4']['vgs']:.3f}", "n/a", "n/a"]
@@ -1051,12 +1055,14 @@ def print_built_headroom(results, inputs):
             low_cells = [f"{low['vsb']:.3f}", f"{low['vgs']:.3f}", f"{result['m4']['vgs']:.3f}", f"{vsd2:+.3f}",
                          f"{low['vdsat']:.3f}"]
         rows.append([corner.name, f"{corner.vdd:.2f}", f"{result['i_b'] * 1e6:.2f}"] + top_cells
-                    + [f"{result['m5']['vdsat']:.3f}", verdict(tail_ok), f"{result['headroom']:.3f}",
+                    + [f"{result['m5']['vdsat']:.3f}",
+                       verdict(tail_ok) if corner.name in ("ss_cold", CROSSING.name) else "",
+                       f"{result['headroom']:.3f}",
                        f"{result['headroom_limit']:.2f}", verdict(top_ok)] + low_cells
                     + [f"{result['dr3_margin'] * 1e3:+.0f}", f"{result['dr3_margin_flat'] * 1e3:+.0f}",
                        verdict(dr3_ok)])
     print(f"  top, input {inputs.input_high} V: VSD,sat5 + VSG(pair) <= VDD - {inputs.input_high} V, "
-          f"with VSD,sat5 <= {M5_VSDSAT_MAX} V")
+          f"with VSD,sat5 <= {M5_VSDSAT_MAX} V at ss_cold and {CROSSING.name}")
     print(f"  bottom, input {inputs.input_low * 1e3:.2f} mV: VSD2 = Vin + VSG2 - VGS3 >= VSD,sat2 + "
           f"{DR3_GUARD * 1e3:.0f} mV")
     print("  VSB solves VSB = VDD - Vin - VSG(VSB); the flat column repeats DR3 at VSB = 0")

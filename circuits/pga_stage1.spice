@@ -3,7 +3,7 @@
 .subckt pga_stage1 inp fb x pb vdd vss
 
 * tail, 8 units of the bias PMOS for 80 uA
-xm5 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xm5 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.1 pd=4.64 ps=19.1
 
 * input pair, 40 uA each at 1.25 uA/um for gm/ID near 10 and gm1 near 390 uS
 * L = 1 because at 0.5 um its gm/gds is 20 and the loop gain falls short

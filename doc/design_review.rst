@@ -29,7 +29,7 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        last entering 5 % of its final value, floored at 0, and a final
        current outside 5 to 20 uA gives the whole window. The start-up
        branch acts at power-up and at wake-up.
-     - startup at every corner (worst 0.14 us, ss_cold); post-processor
+     - startup at every corner (worst 0.16 us, ss_cold); post-processor
        tests for settled-before-ramp-end, settled-after and never-started;
        row kick (kick_ua <= 0.1 uA); fault ``no_startup`` fails
        spec:startup (without its branch the core takes 11 us at tt and never
@@ -39,11 +39,11 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        reaches at 85 C, and its gate capacitance pulls p2 to about 2 GBW.
      - serious
      - I7 = 4 I5 (320 uA). M6 was then lengthened to 1 um for gain at
-       out = 0.15 V, and Cc raised to 1.1 pF with Rz near 1.9 kOhm for phase
+       out = 0.15 V, and Cc raised to 1.1 pF with Rz near 2.0 kOhm for phase
        margin.
      - sizing script prints both cuts (``make sizing``, recorded in
        *First cut of the op-amp*); loop_g1 and ac_g8 at every corner
-       (pm_g1 worst 64.4 deg at ff_cold, bw_g8 worst 4.86 MHz at ss_hot).
+       (pm_g1 worst 63.7 deg at ff_cold, bw_g8 worst 4.90 MHz at ss_hot).
    * - DR3
      - At ff_hot with the input at 18.75 mV, the lvt pair's drain headroom
        collapses because its threshold falls faster than the load's.
@@ -53,8 +53,11 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        and by little at the top, so the level shift of the plan was not
        needed. Departure recorded in the pair's netlist and in *Input pair
        headroom at ff_hot*.
-     - sizing script prints the margin; gain_g8 and function at ff_hot
-       (0.50 %, 0.44 %); swing_g8 at every corner (worst 1.30 Vpp).
+     - sizing script prints the margin (-48 mV against the 50 mV guard at
+       ff_hot, which the circuit overrules); function runs gain 8 from
+       out = 0.15 V to 1.35 V at every corner (worst 1.00 % at ff_hot);
+       gain_g8 at ff_hot 0.46 %; swing_g8 at every corner (worst
+       1.34 Vpp).
    * - DR4
      - Gain 2, not gain 1, is the least stable code, because of the pole of
        the tap resistance with the capacitance at fb.
@@ -62,8 +65,9 @@ schematic with estimated wire loads. Nothing here is extracted yet.
      - Ladder units of 5.55 kOhm (11.1 kOhm at the gain-2 tap), small sense
        gates, every code held to 55 deg.
      - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 64.4 deg, gain 1 at ff_cold; gain 2 at least 79 deg);
-       step_g2 prints overshoot_pct.
+       (worst 63.7 deg, gain 1 at ff_cold; gain 2 at least 83.4 deg, so
+       gain 1 is the least stable code here); step_g2 prints
+       overshoot_pct.
    * - DR5
      - The isolation gate sized at mid-range has about 1 kOhm near 0.9 V at
        ss_cold, where no bench looks.
@@ -76,14 +80,16 @@ schematic with estimated wire loads. Nothing here is extracted yet.
      - Nothing checked that out is high-impedance in power-down.
      - moderate
      - wakeup holds out at 1.0 V and at 1.35 V before each release.
-     - wakeup at every corner; project row hold_droop (worst 4.2 mV at
+     - wakeup at every corner; project row hold_droop (worst 4.3 mV at
        ff_hot); fault ``iso_pmos_on`` fails spec:hold_droop.
    * - DR7
      - Noise was integrated far beyond the gain-8 band.
      - moderate
      - noise_g8 integrates from 1 Hz to the -3 dB frequency that the same
        deck measures first, with the method of ac_g8.
-     - noise_g8 prints band_mhz beside noise_uvrms at every corner.
+     - noise_g8 prints band_mhz beside noise_uvrms at every corner. In the
+       sign-off run band_mhz equals ac_g8's bw_mhz to the printed digit at
+       all five corners (4.90 to 10.2 MHz).
    * - 8
      - The wakeup row could pass an amplifier that never wakes, because it
        settled to the output's own value 5 us later.
@@ -91,7 +97,7 @@ schematic with estimated wire loads. Nothing here is extracted yet.
      - Each wake-up is entered from active operation, and out must settle to
        the value recorded in active operation at the same input. A wake-up
        that never reaches it reports its whole window.
-     - wakeup at every corner (worst 0.33 us at ss_cold); measurement tests
+     - wakeup at every corner (worst 0.46 us at ss_cold); measurement tests
        for a reference from an earlier level and for a never-reached
        reference.
    * - 9

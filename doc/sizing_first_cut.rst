@@ -114,8 +114,8 @@ The design as built
 -------------------
 
 The netlists in circuits/ answer these items with other sizes. The pair is
-32/1 um with its n-well on vdd, M3/M4 are 48/2 um, M6 is 256/1 um, M7 is
-128/1 um, Cc is 23.5 x 23.5 um of cap_mim_m3_1 and the ladder units are
+32/1 um with its n-well on vdd, M3/M4 are 48/2 um, M5 is 80/1 um, M6 is
+256/1 um, M7 is 320/1 um, their pfet_01v8 reference is 10/1 um, Cc is 23.5 x 23.5 um of cap_mim_m3_1 and the ladder units are
 res_high_po 3 x 50 um. The script evaluates these sizes, which are the
 defaults of its ``--built-*`` options, on the same tables. For the pair the
 tables run also sweeps pfet_01v8_lvt at L = 1 um with VSB from 0 to 1.5 V, and
@@ -187,10 +187,11 @@ but the 50 mV guard is missed by 48 mV. With the bulk on the source the
 margin would be -269 mV.
 
 At the top of the input range (0.5 V) the pair and M5 fit below VDD with
-79 mV to spare at ss_cold. At the crossing of ss, 1.62 V and -40 C with low
-resistance, I_B rises to 9.23 uA and only 14 mV is left. M5 runs at
-2.4 uA/um at tt (gm/ID near 6 S/A), so its VSD,sat is 0.175 V at ss_cold and
-0.214 V at the crossing, above the 0.15 V that the budget gives it.
+138 mV to spare at ss_cold. At the crossing of ss, 1.62 V and -40 C with low
+resistance, I_B rises to 9.23 uA and 89 mV is left. M5 runs at 1 uA/um at
+tt, so its VSD,sat is 0.116 V at ss_cold and 0.138 V at the crossing, inside
+the 0.15 V that the budget gives it there. An earlier cut ran M5 at 2.4 uA/um
+and missed this budget (0.175 V at ss_cold).
 
 The tap pole takes the capacitance at fb as half the Cgg of one pair device,
 because its source follows its gate in the closed loop, plus 20 fF for the
@@ -214,13 +215,16 @@ prints every missed check under one of three headings.
      - none
    * - missed in the hand calculation
      - as-built budgets that a bench decides at every corner (p2/GBW and the
-       tap pole by loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8)
+       tap pole by loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8, the
+       DR3 margin by function)
      - none
    * - FAIL as built
-     - as-built headroom checks, which no bench covers
+     - as-built headroom checks that no bench covers (the top of the range,
+       and M5 VSD,sat at ss_cold and at the low-resistance crossing)
      - exit 2
 
-In the run above p2/GBW at ff_cold (2.10 against 2.2) is missed in the hand
-calculation. The as-built checks that miss are M5 VSD,sat <= 0.15 V, at every
-corner and at the crossing, and the DR3 margin at ff_hot. The script therefore
-exits with 2.
+In the run above two checks are missed in the hand calculation: p2/GBW at
+ff_cold (2.09 against 2.2), which loop_g1 decides, and the DR3 margin at
+ff_hot (-48 mV against 0), which the function bench decides at every corner
+with gain 8 running from out = 0.15 V. No as-built check misses, so the
+script exits with 0.

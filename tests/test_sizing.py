@@ -333,8 +333,8 @@ def test_resistance_and_mim_from_tables(tmp_path):
 def test_built_defaults_are_the_netlist_sizes():
     built = sizing.Built()
     assert (built.pair_width, built.pair_length, built.core_width, built.core_units) == (32.0, 1.0, 8.0, 4)
-    assert (built.load_width, built.load_length, built.m6_width, built.m7_width) == (48.0, 2.0, 256.0, 128.0)
-    assert (built.tail_width, built.reference_width, built.rb_length, built.rz_length) == (32.0, 4.0, 40.0, 5.0)
+    assert (built.load_width, built.load_length, built.m6_width, built.m7_width) == (48.0, 2.0, 256.0, 320.0)
+    assert (built.tail_width, built.reference_width, built.rb_length, built.rz_length) == (80.0, 10.0, 40.0, 5.0)
     assert (built.ladder_width, built.ladder_length, built.ladder_units, built.cc_side) == (3.0, 50.0, 8, 23.5)
     assert built.fb_extra == pytest.approx(20e-15)
 

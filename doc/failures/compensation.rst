@@ -8,5 +8,5 @@ not reach the 62 deg that the schematic budget asks for. Cc = 1.2 pF gave
 68.7 deg but took bw_g8 at ss_hot to 4.44 MHz, under the 4.6 MHz schematic
 budget.
 
-Cc = 1.1 pF with Rz at l = 5 um (about 1.9 kOhm) gives 64.4 deg at ff_cold and
+Cc = 1.1 pF with Rz at l = 5 um (2.0 kOhm at tt) gives 64.4 deg at ff_cold and
 4.86 MHz at ss_hot, inside both budgets.

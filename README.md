@@ -33,7 +33,30 @@ worst corner is named. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with
 resistors and capacitors high on the slow corners and low on the fast ones.
 
-RESULTS_TABLE
+| Row | Limit | Worst (schematic) | Corner |
+|---|---|---|---|
+| Closed-loop bandwidth at gain 8 into 2 pF (bw_g8) | at least 4 MHz | 4.90 MHz | ss_hot |
+| Settling of a 0.2 to 0.7 V step at gain 2 to 1 mV (settle_g2) | at most 150 ns | 33.6 ns | ss_cold |
+| Phase margin at gain 1 (pm_g1) | at least 55 deg | 63.7 deg | ff_cold |
+| Phase margin, worst of the four codes (pm_min) | at least 55 deg | 63.7 deg | ff_cold |
+| Wake-up to 1 % of the active output (wakeup) | at most 1.5 us | 0.46 us | ss_cold |
+| Power-down supply current (pd_current) | at most 200 nA | 38.8 nA | ff_hot |
+| Active supply current (active_current) | at most 1.2 mA | 0.392 mA | tt |
+| Gain error at gain 8 (gain_error_g8) | at most 1.5 % | 0.56 % | ss_hot |
+| Gain error at gain 8, 30 mismatch samples | at most 1.5 % | 0.65 % | tt, sample 17 |
+| Worst gain error of the four codes, whole circuit (function_tt) | at most 1.5 % | 0.56 % | tt |
+| Worst gain error of the four codes, whole circuit (function) | at most 1.5 % | 1.00 % | ff_hot |
+| Bias start-up after 0.1 us and 20 us supply ramps (startup) | at most 1.5 us | 0.16 us | ss_cold |
+| Held-output droop in power-down (hold_droop) | at most 10 mV | 4.3 mV | ff_hot |
+| Start-up branch current once running (kick) | at most 0.1 uA | 3e-6 uA | ff_hot |
+| Isolation gate resistance, 0.15 to 1.35 V (ron_max) | at most 300 Ohm | 251 Ohm | ss_cold |
+| PSRR at 0.1 Hz, stretch (psrr) | at least 60 dB | 41.4 dB, missed | ff_hot |
+| Output swing at gain 8 within 5 %, stretch (swing_g8) | at least 1.2 Vpp | 1.34 Vpp | ss_hot |
+| Open-loop DC gain, reported | | 61.5 to 65.2 dB | |
+| Input offset sigma, reported | | 3.6 mV | tt, 30 samples |
+| Output noise at gain 8 over the band, from .noise, reported | | 302 to 456 uVrms | |
+| Slew rate, smaller of rise and fall, reported | | 23.9 to 55.6 V/us | |
+| Model agreement, logic bench, flow, core area | | not built yet | |
 
 The rows that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
