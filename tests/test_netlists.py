@@ -1,0 +1,108 @@
+"""Structure of the circuit netlists and of the sign-off corners."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CIRCUITS = ROOT / "circuits"
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+
+def subcircuits():
+    """Name to (file, body lines) of every subcircuit in circuits/, continuation lines joined."""
+    found = {}
+    for path in sorted(CIRCUITS.glob("*.spice")):
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        name = None
+        for line in lines:
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                found[name] = (path.name, [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name is not None:
+                found[name][1].append(line)
+    return found
+
+
+SUBCIRCUITS = subcircuits()
+
+
+def instance_model(words):
+    """The subcircuit an X line instantiates: the last word that is not a parameter."""
+    return [word for word in words[1:] if "=" not in word][-1]
+
+
+@pytest.mark.parametrize("name", sorted(SUBCIRCUITS))
+def test_blocks_hold_only_kit_devices_and_own_blocks(name):
+    print(f"checking {name}")
+    for line in SUBCIRCUITS[name][1]:
+        words = line.split()
+        if words[0][0].lower() == "c" and name == "pga_top":
+            assert words[0].startswith("cw_"), f"{name}: {line}"
+            continue
+        assert words[0][0].lower() == "x", f"{name} holds a non-kit element: {line}"
+        model = instance_model(words)
+        assert KIT_DEVICE.fullmatch(model) or KIT_CELL.fullmatch(model) or model in SUBCIRCUITS, \
+            f"{name}: unknown subcircuit {model}"
+
+
+@pytest.mark.parametrize("name", sorted(SUBCIRCUITS))
+def test_every_mos_has_junctions_and_no_multiplier(name):
+    for line in SUBCIRCUITS[name][1]:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        assert "m" not in {key.lower() for key in parameters}, f"{name} uses m=: {line}"
+        if MOS.fullmatch(instance_model(words)):
+            missing = {"w", "l", "ad", "as", "pd", "ps"} - set(parameters)
+            assert not missing, f"{name}: {words[0]} lacks {sorted(missing)}"
+
+
+def test_wire_loads_stay_outside_the_drawn_core():
+    drawn = {"pga_core", "pga_bias", "pga_stage1", "pga_stage2", "pga_pdsw"}
+    for name in drawn:
+        assert all(line.split()[0][0].lower() == "x" for line in SUBCIRCUITS[name][1]), name
+
+
+def test_configuration_lists_the_leaf_blocks():
+    config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
+    leaves = {name for name, (_, body) in SUBCIRCUITS.items()
+              if not any(instance_model(line.split()) in SUBCIRCUITS
+                         for line in body if line.split()[0][0].lower() == "x")}
+    assert set(config["library"]["cells"]) == leaves
+
+
+def test_limits_hold_the_five_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "baogainstage.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    assert set(corners) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert (corners["ss_cold"]["temp"], corners["ff_hot"]["temp"]) == (-40, 85)
+    assert {corners[name]["res"] for name in ("ss_cold", "ss_hot")} == {"high"}
+    assert {corners[name]["res"] for name in ("ff_cold", "ff_hot")} == {"low"}
+
+
+def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
+    config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
+    for bench in config["bench"]:
+        deck = (ROOT / bench["deck"]).read_text()
+        print(f"checking {bench['name']}")
+        assert re.search(r"(?m)^set num_threads=1$", deck), bench["name"]
+        if bench["name"] != "isolation":
+            assert re.search(r"(?m)^\.include \$ROOT/circuits/baogainstage\.spice$", deck), bench["name"]
+            assert re.search(r"(?m)^r\w* +\w+ +inp\w* +1k\b", deck), bench["name"]
+            assert re.search(r"(?m)^c\w* +out\w* +0 +2p$", deck), bench["name"]

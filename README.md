@@ -61,18 +61,6 @@ resistors and capacitors high on the slow corners and low on the fast ones.
 The rows that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
 
-## Ports
-
-| Port | Direction | Range | Function |
-|---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | analog and logic supply |
-| vss | supply | 0 V | ground, substrate |
-| ref | input | 0 V | ladder return and signal reference, tied to the ADC's quiet ground |
-| inp | input | 0 to 0.5 V | signal input |
-| out | output | 0.15 to 1.35 V | amplified output, high-impedance when pd = 1 |
-| g1, g0 | input | logic | gain code 00, 01, 10, 11 for gains 1, 2, 4, 8 (static) |
-| pd | input | logic | 1 = power-down (static) |
-
 ## Getting started
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
@@ -88,6 +76,18 @@ Run the function bench at tt, which prints the measured gain of each code:
 Run the tests and the whole sign-off, then print the pending list:
 
     make setup check
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and logic supply |
+| vss | supply | 0 V | ground, substrate |
+| ref | input | 0 V | ladder return and signal reference, tied to the ADC's quiet ground |
+| inp | input | 0 to 0.5 V | signal input |
+| out | output | 0.15 to 1.35 V | amplified output, high-impedance when pd = 1 |
+| g1, g0 | input | logic | gain code 00, 01, 10, 11 for gains 1, 2, 4, 8 (static) |
+| pd | input | logic | 1 = power-down (static) |
 
 ## Layout of the repository
 
