@@ -24,5 +24,10 @@ let corner_db = gain10_db - 3
 meas ac f3db when gain_db=corner_db fall=1
 let bw_mhz = f3db/1e6
 echo "bw_mhz = $&bw_mhz"
+
+* keep the response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain_db
 .endc
 .end

@@ -105,6 +105,8 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        the bias current; ss with low resistance raises every overdrive.
      - moderate
      - The shortest benches run at ss with low resistance, at ff and 1.62 V,
-       and at ff with high resistance. All binding and project rows held.
+       and at ff with high resistance. Every project row held, and every
+       binding row but function at ff, 1.62 V, 85 C (1.502 % against
+       1.5 %), which stands in the pending list with four recorded attempts.
      - ``make crossings``, recorded in *Crossings of the ranges*; the sizing
        script prints the headroom at the low-resistance crossing.

@@ -61,6 +61,14 @@ resistors and capacitors high on the slow corners and low on the fast ones.
 The rows that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
 
+The closed-loop response at gain 8 and the gain-2 step at the five corners
+were drawn by `make plots` from fresh runs of the ac_g8 and step_g2 benches on
+the schematic.
+
+![Closed-loop response at gain 8](doc/plots/ac_g8.png)
+
+![Output step at gain 2](doc/plots/step_g2.png)
+
 ## Getting started
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
@@ -103,4 +111,5 @@ Run the tests and the whole sign-off, then print the pending list:
 Other targets: `make tables` and `make sizing` build the gm/ID tables and
 print the two-stage Miller first cut, `make sim BENCH=step_g2 CORNER=ss_cold`
 runs one bench at one corner, and `make crossings` runs the shortest benches
-at the crossings of the specification's ranges.
+at the crossings of the specification's ranges. `make plots` redraws the
+plots in doc/plots.
