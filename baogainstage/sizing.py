@@ -962,6 +962,7 @@ def print_tap_pole(tables, design, results, inputs):
 
 # Circuit simulations that overrule a hand-calculation budget
 DECIDED_DR3 = "function at every corner, gain 8 from out = 0.15 V, and swing_g8"
+DECIDED_OUTPUT = "function at every corner, gain 8 from out = 0.15 V to 1.35 V"
 DECIDED_PM = "loop_g1, pm_g1 and pm_min at every corner"
 DECIDED_BW = "ac_g8, bw_g8 at every corner"
 DECIDED_GAIN = "gain_g8, gain_error_g8 at every corner"
@@ -1047,6 +1048,12 @@ def print_built_headroom(results, inputs):
         # The tail's budget belongs to the top of the range at low supply and cold
         if corner.name in ("ss_cold", CROSSING.name):
             checks.append(Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok))
+
+        # The output stage's budgets at both ends of the output range
+        checks += [Check("as built", corner.name, f"M6 VDS,sat <= {M6_VDSAT_MAX} V",
+                         result["m6"]["vdsat"] <= M6_VDSAT_MAX, DECIDED_OUTPUT),
+                   Check("as built", corner.name, f"M7 VSD,sat <= {M7_VSDSAT_MAX} V",
+                         result["m7"]["vdsat"] <= M7_VSDSAT_MAX, DECIDED_OUTPUT)]
         top_cells = ["n/a", "n/a"] if "error" in top else [f"{top['vsb']:.3f}", f"{top['vgs']:.3f}"]
         if "error" in low:
             low_cells = ["n/a", "n/a", f"{result['m4']['vgs']:.3f}", "n/a", "n/a"]
@@ -1085,6 +1092,9 @@ def print_built_headroom(results, inputs):
             spare = result["headroom_limit"] - result["headroom"]
             print(f"  top of the range at {name}: {result['headroom']:.3f} V against "
                   f"{result['headroom_limit']:.2f} V ({spare * 1e3:+.0f} mV), VSD,sat5 {result['m5']['vdsat']:.3f} V")
+    print("  output stage: " + ", ".join(
+        f"{r['corner'].name} M6 {r['m6']['vdsat']:.3f} V M7 {r['m7']['vdsat']:.3f} V" for r in results)
+        + f" (VDS,sat, budgets {M6_VDSAT_MAX} V and {M7_VSDSAT_MAX} V)")
     cold, crossing = by_name.get("ss_cold"), by_name.get(CROSSING.name)
     if cold is not None and crossing is not None:
         print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "

@@ -216,15 +216,17 @@ prints every missed check under one of three headings.
    * - missed in the hand calculation
      - as-built budgets that a bench decides at every corner (p2/GBW and the
        tap pole by loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8, the
-       DR3 margin by function)
+       DR3 margin and the output stage's saturation voltages by function)
      - none
    * - FAIL as built
      - as-built headroom checks that no bench covers (the top of the range,
        and M5 VSD,sat at ss_cold and at the low-resistance crossing)
      - exit 2
 
-In the run above two checks are missed in the hand calculation: p2/GBW at
-ff_cold (2.09 against 2.2), which loop_g1 decides, and the DR3 margin at
-ff_hot (-48 mV against 0), which the function bench decides at every corner
-with gain 8 running from out = 0.15 V. No as-built check misses, so the
-script exits with 0.
+In the run above four checks are missed in the hand calculation, all at
+corners where a bench decides them. p2/GBW at ff_cold (2.09 against 2.2) is
+decided by loop_g1. The DR3 margin at ff_hot (-48 mV against 0), M6's
+VDS,sat at ff_hot (0.126 V against 0.12 V) and M7's VSD,sat at ff_hot
+(0.206 V against 0.2 V, with 0.63 V available at 1.98 V) are decided by the
+function bench, which runs gain 8 from out = 0.15 V to 1.35 V at every
+corner. No as-built check misses, so the script exits with 0.
