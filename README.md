@@ -59,7 +59,9 @@ resistors and capacitors high on the slow corners and low on the fast ones.
 | Model agreement, logic bench, flow, core area | | not built yet | |
 
 The rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+which CI prints. Outside the five corners, at the crossing of the fast
+process, 85 C and 1.62 V, the function row misses by a hair (1.502 %), as
+*Crossings of the ranges* in doc/ records.
 
 The closed-loop response at gain 8 and the gain-2 step at the five corners
 were drawn by `make plots` from fresh runs of the ac_g8 and step_g2 benches on
@@ -74,8 +76,9 @@ the schematic.
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
 pip, and the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
-Until the layout, the model and the logic are built, the run ends SIGNOFF FAIL
-on those rows, which stand in `signoff/pending`.
+Until the layout, the model and the logic are built, the run ends SIGNOFF
+OPEN: every row that fails stands in `signoff/pending`, and the design is not
+signed off.
 
 Run the function bench at tt, which prints the measured gain of each code:
 
