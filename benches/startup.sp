@@ -32,7 +32,9 @@ save v(vddf) v(vdds)
 + @m.xslow.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
 tran 5n 30u 0 20n uic
 
-* core current is the R_B current, the sum of the four K devices
+* core current is the R_B current, the sum of the four K devices; these device
+* probes exist on the schematic only, so the extracted core will need R_B's
+* terminal voltages instead
 let icore_fast = abs(@m.xfast.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
 let ikick_fast = @m.xfast.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
 let icore_slow = abs(@m.xslow.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
