@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of baogainstage was reviewed before design by readers who had only
-the specification, the plan and the locked limits. Each finding below was
-folded into the plan, and each has a bench, a project row or a planted fault
-in the sign-off configuration (``signoff/baogainstage.toml``). Cases 8 and 9
-come from a second reading of the plan, also done by hand calculation.
+Before any design work the plan of baogainstage was examined against the
+specification and the locked limits alone, by working failing cases through
+it with hand calculation. Each finding below was folded into the plan, and
+each has a bench, a project row or a planted fault in the sign-off
+configuration (``signoff/baogainstage.toml``). Cases 8 and 9 come from a
+second reading of the plan, also done by hand calculation.
 
 The figures quoted are from the whole sign-off run of the first-cut
 schematic (``make check``) and from ``make crossings``, both on the
