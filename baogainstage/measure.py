@@ -264,14 +264,17 @@ def wakeups(path):
         raise WaveformError(f"{path}: pd never falls")
     sleeps = times[directions > 0]
 
-    # steady-input stretches of active operation, each ending at its last sample
+    # steady-input stretches of active operation, skipping the short runs of a kick
     active = pd < 0.5 * (float(np.min(pd)) + float(np.max(pd)))
-    steady = plateaus(time, np.zeros(time.size), active, inp)
+    runs = plateaus(time, np.zeros(time.size), active, inp)
+    longest = max((time[last] - time[first] for first, last in runs), default=0.0)
+    steady = [(first, last) for first, last in runs
+              if time[last] - time[first] >= SETTLED_FRACTION * longest]
     steady_ends = [last for _, last in steady]
 
     found = []
     for number, wake in enumerate(wakes.tolist(), start=1):
-        # the wake-up window is the steady stretch that pd's release opens
+        # the wake-up window runs from pd's release to the end of the next steady stretch
         following = [last for first, last in steady if time[first] >= wake]
         if not following:
             raise WaveformError(f"{path}: wake-up {number} at {wake:.6g} s has no samples")

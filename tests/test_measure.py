@@ -355,6 +355,20 @@ def test_wakeup_reference_from_an_earlier_level_of_the_same_interval(tmp_path):
     assert figures["settle_1_us"] == pytest.approx(settle_us(1.0, 1.2, 0.1e-6), abs=2e-3)
 
 
+def test_wakeup_ignores_an_input_kick_at_the_release(tmp_path):
+    wakes = [(5e-6, 10e-6, 1.0, 0, 0.1e-6, 1.2, 0.15)]
+    path = wakeup_record(tmp_path / "wakeup.txt", wakes)
+    waveform = columns_of(path)
+    time = waveform["time"]
+
+    # kick inp by 5 mV for 20 ns as the clamps release
+    kick = (time >= 10.01e-6) & (time < 10.03e-6)
+    waveform["inp"][kick] += 0.005
+    write(path, waveform)
+    figures = measure.measure_wakeup([path])
+    assert figures["settle_1_us"] == pytest.approx(settle_us(1.0, 1.2, 0.1e-6), abs=2e-3)
+
+
 def test_wakeup_needs_an_earlier_reference(tmp_path):
     wakes = [(5e-6, 10e-6, 1.0, 0, 0.1e-6, 1.0, 0.125)]
     with pytest.raises(WaveformError, match="no earlier active interval"):
