@@ -173,6 +173,13 @@ def plateaus(time, code, active, inp):
 SETTLED_FRACTION = 0.1
 
 
+def settled_plateaus(time, code, active, inp):
+    """The plateaus that last long enough to be levels, not the short runs of an edge or kick."""
+    runs = plateaus(time, code, active, inp)
+    longest = max((time[last] - time[first] for first, last in runs), default=0.0)
+    return [(first, last) for first, last in runs if time[last] - time[first] >= SETTLED_FRACTION * longest]
+
+
 def measure_function(path):
     waveform = read_wrdata(path)
     time = time_column(waveform)
@@ -183,13 +190,10 @@ def measure_function(path):
     code = 2 * (g1 > threshold).astype(int) + (g0 > threshold).astype(int)
     active = pd <= threshold
 
-    # collect each code's plateau ends, skipping the short runs of an edge
-    runs = plateaus(time, code, active, inp)
-    longest = max((time[last] - time[first] for first, last in runs), default=0.0)
+    # collect each code's plateau ends
     ends = {value: [] for value in range(4)}
-    for first, last in runs:
-        if time[last] - time[first] >= SETTLED_FRACTION * longest:
-            ends[int(code[first])].append((float(inp[last]), float(out[last])))
+    for first, last in settled_plateaus(time, code, active, inp):
+        ends[int(code[first])].append((float(inp[last]), float(out[last])))
 
     results = {}
     gains = {}
@@ -258,18 +262,15 @@ def wakeups(path):
     pd, inp, out = columns(waveform, "pd", "inp", "out")
 
     # split the record at pd's 50 % point
-    times, directions = crossings(time, pd, 0.5 * (float(np.min(pd)) + float(np.max(pd))))
+    middle = 0.5 * (float(np.min(pd)) + float(np.max(pd)))
+    times, directions = crossings(time, pd, middle)
     wakes = times[directions < 0]
     if wakes.size == 0:
         raise WaveformError(f"{path}: pd never falls")
     sleeps = times[directions > 0]
 
-    # steady-input stretches of active operation, skipping the short runs of a kick
-    active = pd < 0.5 * (float(np.min(pd)) + float(np.max(pd)))
-    runs = plateaus(time, np.zeros(time.size), active, inp)
-    longest = max((time[last] - time[first] for first, last in runs), default=0.0)
-    steady = [(first, last) for first, last in runs
-              if time[last] - time[first] >= SETTLED_FRACTION * longest]
+    # steady-input stretches of active operation
+    steady = settled_plateaus(time, np.zeros(time.size), pd < middle, inp)
     steady_ends = [last for _, last in steady]
 
     found = []
