@@ -1,6 +1,7 @@
 # baogainstage build, design and sign-off targets
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIG := signoff/baogainstage.toml
 BENCH ?= function
 CORNER ?= tt
@@ -41,7 +42,7 @@ check: test sizing signoff pending
 # Run the shortest benches once at the crossings of the specification's ranges
 crossings:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
+	@set -o pipefail; for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
