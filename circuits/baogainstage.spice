@@ -20,6 +20,8 @@ cw_inp inp vss 10f
 cw_pdo pdo vss 10f
 cw_pdob pdob vss 10f
 cw_x xcore.x vss 10f
+cw_xg xcore.xstage2.xg vss 10f
+cw_mg xcore.xstage1.mg vss 5f
 cw_d1 xcore.xstage1.d1 vss 5f
 cw_tail xcore.xstage1.tail vss 8f
 cw_pb xcore.pb vss 20f

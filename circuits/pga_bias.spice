@@ -1,6 +1,6 @@
 * pga_bias constant-gm bias with start-up
 
-.subckt pga_bias pb pdo pdob vdd vss
+.subckt pga_bias pb ng rs st pdo pdob vdd vss
 
 * beta-multiplier core, K = 4
 * core PMOS copies the input pair's flavour, length and current density (1.25 uA/um),
@@ -11,10 +11,12 @@ xmp2b ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps
 xmp2c ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmp2d ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* R_B, 13.4 kOhm at tt, sets gm = 1/R_B for K = 4 and 10 uA a branch at tt
-xrb vdd rs vss sky130_fd_pr__res_high_po w=1 l=40
+* R_B, 13.4 kOhm at tt, sets gm = 1/R_B for K = 4 and 10 uA a branch at tt;
+* 1.41 um is a width that the layout generator draws
+xrb vdd rs vss sky130_fd_pr__res_high_po w=1.41 l=57
 
-* NMOS mirror, long for matching, 2.5 uA/um keeps VDS,sat near 0.1 V
+* NMOS mirror, long for matching, 2.5 uA/um keeps VDS,sat near 0.1 V;
+* ng also biases the level-shift sinks of both stages
 xmn1 pg ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,19 +1,30 @@
 * pga_stage2 output stage and compensation
 
-.subckt pga_stage2 x vo pb vdd vss
+.subckt pga_stage2 x vo pb ng vdd vss
 
 * current source, 32 units of the bias PMOS for 320 uA (4 I5), so stage 2
 * never limits the rising slew into 2 pF
 xm7 vo pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=9.28 ps=29.1
 
-* driver, L = 1 holds its gds down at out = 0.15 V; 1.25 uA/um keeps VGS
-* below the input pair's drain headroom at ff_hot
-xm6 vo x vss vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=37.1 as=41.8 pd=4.64 ps=34.2
+* driver, 0.83 uA/um at L = 0.75: VDS,sat near 0.1 V keeps it saturated at
+* out = 0.15 V with the slow NMOS at 85 C, where 256/1 um fell to gm/gds = 8
+xm6 vo xg vss vss sky130_fd_pr__nfet_01v8_lvt w=384 l=0.75 nf=24 ad=55.7 as=60.3 pd=6.96 ps=39.5
 
-* nulling resistor, 2.0 kOhm at tt, set by the loop_g1 phase margin at ff_cold
-xrz x cz vss sky130_fd_pr__res_high_po w=1 l=5
+* level shift of M6's gate, 20 uA through 6.3 kOhm puts x 0.13 V below xg;
+* the sink at x returns the current so that the mirror stays balanced
+xmls xg pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
+xrls xg x vss sky130_fd_pr__res_high_po w=1.41 l=26
+xmks x ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
-* Miller capacitor, 1.1 pF, trades 10 % of bandwidth for 7 degrees at ff_cold
-xcc cz vo sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* bypass of the shift, 0.8 pF, which removes the pole of its resistor with
+* the drains at x (5 deg at ff_cold); bottom plate on the low-impedance xg
+xc6 x xg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* nulling resistor, 2.35 kOhm at tt, set by the loop_g1 phase margin at ff_cold
+xrz xg cz vss sky130_fd_pr__res_high_po w=1.41 l=9
+
+* Miller capacitor, 1.0 pF, on M6's gate so that the shift resistor stays
+* out of the Miller loop
+xcc cz vo sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .ends pga_stage2
