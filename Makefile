@@ -1,17 +1,22 @@
 # baogainstage build, design and sign-off targets
 
-PYTHON ?= python3
 SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/baogainstage.toml
 BENCH ?= function
 CORNER ?= tt
 CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8
-CROSSING_CORNERS := ff_hot_low_vdd ss_cold_res_low ss_hot_res_low ff_cold_res_high ff_hot_res_high
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | grep -v '^crossings$$')
+MISMATCH_SAMPLES := 200
+MISMATCH_CORNERS := tt fs_1v62_hot_res_high
 
-.PHONY: setup tables sizing sim test signoff check crossings pending plots
+.PHONY: setup tables sizing sim test signoff check crossings mismatch pending plots
 
-# Install the Python package and its test runner
+# Install the Python package and its test runner into a virtual environment
 setup:
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # Build gm/ID tables by ngspice sweeps of the four core devices
@@ -47,6 +52,15 @@ crossings:
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
 	  done; \
+	done
+
+# Run the long fixed-seed mismatch run of gain_g8 at tt and at the worst crossing
+mismatch:
+	@mkdir -p build/mismatch
+	@set -o pipefail; for corner in $(MISMATCH_CORNERS); do \
+	  echo "== gain_g8 at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  signoff sim benches/crossings.toml gain_g8 --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/$$corner 2>&1 | tee build/mismatch/gain_g8.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
 	done
 
 # Redraw the datasheet plots in doc/plots from fresh runs at the five corners

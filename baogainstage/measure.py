@@ -213,10 +213,24 @@ def measure_function(path):
 
 # startup
 
+def core_current(waveform):
+    """R_B's current, (vdd - rs) / R_B, signed so that a running core is positive.
+
+    R_B is the replica's last sample, because its first sample also carries
+    the charging of the replica's own capacitance.
+    """
+    vdd, rs, rb = columns(waveform, "vdd", "rs", "rb")
+    resistance = float(rb[-1])
+    if resistance <= 0:
+        raise WaveformError(f"{waveform.path}: final R_B is {resistance:.6g} Ohm")
+    return (vdd - rs) / resistance
+
+
 def startup_time(path):
     waveform = read_wrdata(path)
     time = time_column(waveform)
-    vdd, icore, ikick = columns(waveform, "vdd", "icore", "ikick")
+    vdd, ikick = columns(waveform, "vdd", "ikick")
+    icore = core_current(waveform)
 
     # time the supply at 95 % of final
     vdd_final = float(vdd[-1])

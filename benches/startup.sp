@@ -17,37 +17,42 @@ cloads outs 0 2p
 
 vvss vss 0 0
 
+* Gear integration is used because under the trapezoidal rule the current read
+* from rs rings from step to step by nearly the 5 % band at ss_cold, and the
+* start time then follows the ringing
+.option method=gear
+
+* R_B replica across 1 V, which gives R_B at this corner
+vrb rbtop 0 dc 1
+xrb rbtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=57
+
+* start-up branch replicas, gate on a copy of st and drain on the ramped vdd
+* xms1's drain sits on pg, below vdd, so these carry at least its current
+ekickf gkickf vss xfast.xtop.xcore.st vss 1
+vkickf vddf dkickf dc 0
+xkickf dkickf gkickf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+ekicks gkicks vss xslow.xtop.xcore.st vss 1
+vkicks vdds dkicks dc 0
+xkicks dkicks gkicks vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 set num_threads=1
-save v(vddf) v(vdds)
-+ @m.xfast.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xfast.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xfast.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xfast.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xfast.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xslow.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xslow.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xslow.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xslow.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xslow.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
+save v(vddf) v(vdds) v(xfast.xtop.xcore.rs) v(xslow.xtop.xcore.rs)
++ v(rbtop) i(vrb) i(vkickf) i(vkicks)
 tran 5n 30u 0 20n uic
 
-* core current is the R_B current, the sum of the four K devices; these device
-* probes exist on the schematic only, so the extracted core will need R_B's
-* terminal voltages instead
-let icore_fast = abs(@m.xfast.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfast.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
-let ikick_fast = @m.xfast.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
-let icore_slow = abs(@m.xslow.xtop.xcore.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xslow.xtop.xcore.xbias.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id])
-let ikick_slow = @m.xslow.xtop.xcore.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
+* write R_B's terminals and the branch bound of each ramp
+let rb = v(rbtop)/(-i(vrb))
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vddf)
-let icore = icore_fast
-let ikick = ikick_fast
-wrdata startup_fast.dat vdd icore ikick
+let rs = v(xfast.xtop.xcore.rs)
+let ikick = i(vkickf)
+wrdata startup_fast.dat vdd rs rb ikick
 let vdd = v(vdds)
-let icore = icore_slow
-let ikick = ikick_slow
-wrdata startup_slow.dat vdd icore ikick
+let rs = v(xslow.xtop.xcore.rs)
+let ikick = i(vkicks)
+wrdata startup_slow.dat vdd rs rb ikick
 .endc
 .end

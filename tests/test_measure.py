@@ -219,25 +219,50 @@ def test_function_needs_two_levels_per_code(tmp_path):
 
 # startup
 
-def startup_record(path, ramp_time, core_start, core_tau, core_final, kick, stop):
+R_B = 13.4e3
+
+
+def startup_record(path, ramp_time, core_start, core_tau, core_final, kick, stop, resistance=R_B):
+    """R_B's terminals for a core current that rises from core_start; the
+    replica's resistance column starts low, as ngspice writes it at t = 0."""
     time = grid(stop, 10e-9, 1e-6, 1e-6 + ramp_time, core_start)
     vdd = ramp(time, 1e-6, 1e-6 + ramp_time, 0, 1.8)
     running = np.clip(time - core_start, 0, None)
     icore = core_final * (1 - np.exp(-running / core_tau))
+    rb = np.full(time.size, resistance)
+    rb[0] = 0.45 * resistance
     ikick = kick + 2e-6 * np.exp(-running / 0.1e-6)
-    return write(path, {"time": time, "vdd": vdd, "icore": icore, "ikick": ikick})
+    return write(path, {"time": time, "vdd": vdd, "rs": vdd - icore * resistance, "rb": rb,
+                        "ikick": ikick})
 
 
-def fast_ramp(tmp_path, core_final=10e-6):
-    return startup_record(tmp_path / "fast.txt", 0.1e-6, 1.1e-6, 0.2e-6, core_final, 0.02e-6, 10e-6)
+def fast_ramp(tmp_path, core_final=10e-6, kick=0.02e-6):
+    return startup_record(tmp_path / "fast.txt", 0.1e-6, 1.1e-6, 0.2e-6, core_final, kick, 10e-6)
 
 
-def slow_ramp(tmp_path, core_start=5e-6, core_final=10e-6):
+def slow_ramp(tmp_path, core_start=5e-6, core_final=10e-6, kick=-0.05e-6):
     return startup_record(tmp_path / "slow.txt", 20e-6, core_start, 0.5e-6, core_final,
-                          -0.05e-6, 40e-6)
+                          kick, 40e-6)
 
 
 FAST_START_US = 1.1 + 0.2 * math.log(20) - 1.095
+
+
+def test_startup_from_ngspice():
+    waveform = read_wrdata(CASES / "startup_rc.txt")
+    assert measure.core_current(waveform)[-1] == pytest.approx(10e-6, rel=1e-6)
+
+    case = str(CASES / "startup_rc.txt")
+    figures = measure.measure_startup([case, case])
+    assert figures["start_us"] == pytest.approx(1.2 + 0.2 * math.log(20) - 1.095, abs=2e-3)
+    assert figures["kick_ua"] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_startup_core_current_from_the_final_resistance(tmp_path):
+    waveform = read_wrdata(fast_ramp(tmp_path, core_final=12e-6))
+    current = measure.core_current(waveform)
+    assert current[-1] == pytest.approx(12e-6, rel=1e-6)
+    assert current[0] == pytest.approx(0, abs=1e-12)
 
 
 def test_startup_settled_before_the_ramp_ends_is_zero(tmp_path):
@@ -261,7 +286,21 @@ def test_startup_settled_after_the_ramp_gives_its_time(tmp_path):
     assert swapped["start_slow_us"] == pytest.approx(FAST_START_US, abs=2e-3)
 
 
-@pytest.mark.parametrize("core_final", [2e-12, 25e-6])
+@pytest.mark.parametrize("fast_kick, slow_kick", [(0.08e-6, -0.03e-6), (0.03e-6, -0.08e-6)])
+def test_startup_kick_takes_the_larger_branch_current(tmp_path, fast_kick, slow_kick):
+    figures = measure.measure_startup([fast_ramp(tmp_path, kick=fast_kick),
+                                       slow_ramp(tmp_path, kick=slow_kick)])
+    assert figures["kick_ua"] == pytest.approx(0.08, rel=1e-3)
+
+
+@pytest.mark.parametrize("core_final", [5.5e-6, 19e-6])
+def test_startup_core_inside_the_range_gives_its_time(tmp_path, core_final):
+    figures = measure.measure_startup([fast_ramp(tmp_path, core_final=core_final),
+                                       slow_ramp(tmp_path)])
+    assert figures["start_fast_us"] == pytest.approx(FAST_START_US, abs=2e-3)
+
+
+@pytest.mark.parametrize("core_final", [2e-12, 4.5e-6, 21e-6, -10e-6])
 def test_startup_dead_core_gives_the_window(tmp_path, core_final):
     figures = measure.measure_startup([fast_ramp(tmp_path),
                                        slow_ramp(tmp_path, core_final=core_final)])
@@ -276,6 +315,27 @@ def test_startup_dead_core_gives_the_window(tmp_path, core_final):
 def test_startup_needs_both_ramps(tmp_path):
     with pytest.raises(WaveformError, match="two files"):
         measure.measure_startup([fast_ramp(tmp_path)])
+
+
+@pytest.mark.parametrize("resistance", [0.0, -13.4e3])
+def test_startup_needs_a_positive_resistance(tmp_path, resistance):
+    fast = startup_record(tmp_path / "fast.txt", 0.1e-6, 1.1e-6, 0.2e-6, 10e-6, 0.02e-6, 10e-6,
+                          resistance=resistance)
+    with pytest.raises(WaveformError, match="final R_B is"):
+        measure.measure_startup([fast, slow_ramp(tmp_path)])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bad_startup_icore.txt", "no column 'rs'"),
+    ("bad_token.txt", "non-numeric token"),
+    ("bad_missing.txt", "no such file"),
+])
+def test_startup_refuses_a_bad_record(name, message, capsys):
+    case = str(CASES / "startup_rc.txt")
+    assert measure.main(["startup", case, str(CASES / name)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1 and message in captured.err
 
 
 # wakeup

@@ -102,7 +102,15 @@ def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
         deck = (ROOT / bench["deck"]).read_text()
         print(f"checking {bench['name']}")
         assert re.search(r"(?m)^set num_threads=1$", deck), bench["name"]
-        if bench["name"] != "isolation":
-            assert re.search(r"(?m)^\.include \$ROOT/circuits/baogainstage\.spice$", deck), bench["name"]
-            assert re.search(r"(?m)^r\w* +\w+ +inp\w* +1k\b", deck), bench["name"]
-            assert re.search(r"(?m)^c\w* +out\w* +0 +2p$", deck), bench["name"]
+        assert re.search(r"(?m)^\.include \$ROOT/circuits/baogainstage\.spice$", deck), bench["name"]
+        assert re.search(r"(?m)^r\w* +\w+ +inp\w* +1k\b", deck), bench["name"]
+        assert re.search(r"(?m)^c\w* +out\w* +0 +2p$", deck), bench["name"]
+
+
+def test_benches_read_no_device_probes():
+    # the extracted core keeps its labelled nets but renames every device
+    config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
+    for bench in config["bench"]:
+        print(f"checking {bench['name']}")
+        deck = (ROOT / bench["deck"]).read_text()
+        assert not re.search(r"@m\.", deck, re.IGNORECASE), bench["name"]
