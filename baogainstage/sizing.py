@@ -1,9 +1,12 @@
 """Two-stage Miller first cut from gm/ID tables"""
 
 import argparse
+import contextlib
+import io
 import json
 import math
 import sys
+import tomllib
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
@@ -56,6 +59,45 @@ def pair_headroom(vsdsat5, vsg_pair):
 def dr3_margin(vin, vsg2, vgs3, vsdsat2, guard=0.05):
     """Return VSD2 - (VSD,sat2 + guard) with VSD2 = Vin + VSG2 - VGS3."""
     return (vin + vsg2 - vgs3) - (vsdsat2 + guard)
+
+
+def shifted_drain(vgs_gate, current, resistance):
+    """Return the drain node that sits one resistor drop below the gate node that it feeds."""
+    if not (math.isfinite(current) and current > 0 and math.isfinite(resistance) and resistance > 0):
+        raise SizingError(f"level shift needs a positive current and resistance, got {current!r} A "
+                          f"and {resistance!r} Ohm")
+    return vgs_gate - current * resistance
+
+
+def drain_margin(vin, vsg, drain, vsdsat, guard=0.05):
+    """Return VSD - (VSD,sat + guard) for a pair device with VSD = Vin + VSG - drain."""
+    return (vin + vsg - drain) - (vsdsat + guard)
+
+
+def pair_drain_margins(vin, vsg, vsdsat, vgs3, vgs6, current, r3, r6, guard=0.05):
+    """Return the margins of M1 (drain d1 = VGS3 - I R3) and M2 (drain x = VGS6 - I R6)."""
+    return {"m1": drain_margin(vin, vsg, shifted_drain(vgs3, current, r3), vsdsat, guard),
+            "m2": drain_margin(vin, vsg, shifted_drain(vgs6, current, r6), vsdsat, guard)}
+
+
+def margin_ok(margin):
+    return margin >= 0
+
+
+def worst_margin(margins):
+    """Return the (name, margin) with the least margin; one that could not be computed counts as the worst."""
+    if not margins:
+        raise SizingError("no margins to compare")
+    checked = []
+    for name, value in margins:
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SizingError(f"margin at {name} is not a number: {value!r}")
+        if math.isnan(value):
+            return name, value
+        checked.append((name, value))
+    return min(checked, key=lambda item: item[1])
 
 
 def source_bulk_voltage(vsg_of_vsb, vdd, vin, low=0.0, high=1.5, steps=60):
@@ -358,6 +400,37 @@ CORNERS = (
     Corner("ff_hot", "ff_85", 1.98, 85, "low", "low"),
 )
 CROSSING = Corner("ss_cold_low_r", "ss_m40", 1.62, -40, "low", "high")
+CROSSINGS_FILE = Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
+
+
+def load_crossings(path, points):
+    """Return the corners of a crossings file, each placed on the table point of its process and temperature."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"crossings file not found: {path}")
+    try:
+        by_process = {(str(entry["process"]), float(entry["temp_c"])): name for name, entry in points.items()}
+        corners = []
+        missing = []
+        for entry in tomllib.loads(path.read_text())["corner"]:
+            corner = Corner(str(entry["name"]), "", float(entry["vdd"]), float(entry["temp"]), entry["res"],
+                            entry["cap"])
+            if corner.res not in ("low", "high") or corner.cap not in ("low", "high"):
+                raise ValueError(f"{corner.name} has res {corner.res!r} and cap {corner.cap!r}")
+            point = by_process.get((str(entry["process"]), corner.temp))
+            if point is None:
+                missing.append(f"{corner.name} ({entry['process']} at {corner.temp:g} C)")
+                continue
+            corners.append(replace(corner, point=point))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"{path} is garbled ({type(error).__name__}: {error})")
+    if missing:
+        raise SizingError("gm/ID tables have no process point for the crossings " + ", ".join(missing)
+                          + f"; {BUILD_HINT}")
+    if not corners:
+        raise SizingError(f"{path} lists no crossings")
+    return corners
+
 
 PAIR = "pfet_01v8_lvt"
 LOAD = "nfet_01v8_lvt"
@@ -617,28 +690,41 @@ class Built:
     core_width: float = field(default=8.0, metadata={"help": "bias core unit width, um"})
     core_length: float = field(default=1.0, metadata={"help": "bias core length, um"})
     core_units: int = field(default=4, metadata={"help": "bias core K, units with R_B in their source"})
-    rb_width: float = field(default=1.0, metadata={"help": "R_B res_high_po width, um"})
-    rb_length: float = field(default=40.0, metadata={"help": "R_B res_high_po length, um"})
+    rb_width: float = field(default=1.41, metadata={"help": "R_B res_high_po width, um"})
+    rb_length: float = field(default=57.0, metadata={"help": "R_B res_high_po length, um"})
     reference_width: float = field(default=10.0, metadata={"help": "pfet_01v8 reference width of M5 and M7, um"})
     tail_width: float = field(default=80.0, metadata={"help": "M5 width, um"})
     m7_width: float = field(default=320.0, metadata={"help": "M7 width, um"})
-    mirror_length: float = field(default=1.0, metadata={"help": "length of M5, M7 and their reference, um"})
+    mirror_length: float = field(default=1.0, metadata={"help": "length of M5, M7, the shift sources and their "
+                                                                "reference, um"})
     load_width: float = field(default=48.0, metadata={"help": "M3/M4 width, um"})
     load_length: float = field(default=2.0, metadata={"help": "M3/M4 length, um"})
-    m6_width: float = field(default=256.0, metadata={"help": "M6 width, um"})
-    m6_length: float = field(default=1.0, metadata={"help": "M6 length, um"})
-    cc_side: float = field(default=23.5, metadata={"help": "Cc cap_mim_m3_1 side, square, um"})
-    rz_width: float = field(default=1.0, metadata={"help": "Rz res_high_po width, um"})
-    rz_length: float = field(default=5.0, metadata={"help": "Rz res_high_po length, um"})
+    m6_width: float = field(default=384.0, metadata={"help": "M6 width, um"})
+    m6_length: float = field(default=0.75, metadata={"help": "M6 length, um"})
+    cc_side: float = field(default=22.4, metadata={"help": "Cc cap_mim_m3_1 side, square, um"})
+    rz_width: float = field(default=1.41, metadata={"help": "Rz res_high_po width, um"})
+    rz_length: float = field(default=9.0, metadata={"help": "Rz res_high_po length, um"})
+    shift_source_width: float = field(default=20.0, metadata={"help": "level-shift source pfet_01v8 width, um"})
+    shift_sink_width: float = field(default=8.0, metadata={"help": "level-shift sink nfet_01v8 width, um"})
+    shift_sink_length: float = field(default=2.0, metadata={"help": "level-shift sink and ng diode length, um"})
+    ng_diode_width: float = field(default=4.0, metadata={"help": "nfet_01v8 diode width on ng, carries I_B, um"})
+    shift_width: float = field(default=1.41, metadata={"help": "level-shift res_high_po width, um"})
+    shift1_length: float = field(default=31.0, metadata={"help": "stage-1 shift res_high_po length, mg to d1, um"})
+    shift2_length: float = field(default=26.0, metadata={"help": "stage-2 shift res_high_po length, xg to x, um"})
+    bypass_side: float = field(default=20.0, metadata={"help": "C6 cap_mim_m3_1 side across the x-side shift, um"})
     ladder_width: float = field(default=3.0, metadata={"help": "ladder unit res_high_po width, um"})
     ladder_length: float = field(default=50.0, metadata={"help": "ladder unit res_high_po length, um"})
     ladder_units: int = field(default=8, metadata={"help": "ladder units"})
+    isolation_n_width: float = field(default=60.0, metadata={"help": "isolation nfet_01v8_lvt width, um"})
+    isolation_n_length: float = field(default=0.15, metadata={"help": "isolation nfet_01v8_lvt length, um"})
+    isolation_p_width: float = field(default=170.0, metadata={"help": "isolation pfet_01v8_lvt width, um"})
+    isolation_p_length: float = field(default=0.42, metadata={"help": "isolation pfet_01v8_lvt length, um"})
     fb_extra: float = field(default=20e-15, metadata={"help": "sense gates and wiring at fb, F"})
     input_dc: float = field(default=0.1, metadata={"help": "input of the gm1 and tap-pole figures, V"})
 
     def lengths_needed(self):
         return {(PAIR, self.pair_length), (PAIR, self.core_length), (LOAD, self.load_length),
-                (LOAD, self.m6_length), (TAIL, self.mirror_length)}
+                (LOAD, self.m6_length), (TAIL, self.mirror_length), (BIAS_N, self.shift_sink_length)}
 
 
 @dataclass
@@ -648,6 +734,7 @@ class Check:
     name: str
     ok: bool
     decided_by: str = ""
+    figure: str = ""
 
     def label(self):
         return f"{self.name} at {self.corner}"
@@ -676,6 +763,7 @@ def evaluate_built(tables, inputs, built, corner):
     load = tables.device(LOAD, point, built.load_length)
     m6_table = tables.device(LOAD, point, built.m6_length)
     mirror = tables.device(TAIL, point, built.mirror_length)
+    sink_table = tables.device(BIAS_N, point, built.shift_sink_length)
     r_factor = tables.resistor_factor(corner.res, corner.temp)
 
     # Solve the bias core and scale the mirrors by width
@@ -686,6 +774,8 @@ def evaluate_built(tables, inputs, built, corner):
                                 high=0.99 * highest * built.core_width)
     i5 = i_b * built.tail_width / built.reference_width
     i7 = i_b * built.m7_width / built.reference_width
+    i_shift = i_b * built.shift_source_width / built.reference_width
+    i_sink = i_b * built.shift_sink_width / built.ng_diode_width
     density = (i5 / 2) / built.pair_width
 
     # Look up the pair with its body effect, the others at VSB = 0
@@ -695,8 +785,16 @@ def evaluate_built(tables, inputs, built, corner):
     m2_top = pair_point(body, density, VDS_PAIR, corner.vdd, inputs.input_high)
     m2_low = pair_point(body, density, VDS_LOW, corner.vdd, inputs.input_low)
     m2_low_flat = body.by_density(density, VDS_LOW, 0.0)
-    m4 = load.by_density((i5 / 2) / built.load_width, VDS_LOAD)
     m6 = m6_table.by_density(i7 / built.m6_width, VDS_M6)
+    m6_bottom = m6_table.by_density(i7 / built.m6_width, inputs.output_low)
+
+    # Take M4 and the x-side sink at x, one shift below M6's gate, because the sink's gds is steep there
+    r3 = tables.resistance(built.shift_width, built.shift1_length) * r_factor
+    r6 = tables.resistance(built.shift_width, built.shift2_length) * r_factor
+    x_middle = shifted_drain(m6["vgs"], i_shift, r6)
+    m4 = load.by_density((i5 / 2) / built.load_width, x_middle)
+    source = mirror.by_density(i_shift / built.shift_source_width, VDS_M7)
+    sink = sink_table.by_density(i_sink / built.shift_sink_width, x_middle)
 
     # Take M5 at the VSD that the top of the input range leaves it, since it sits in triode at 0.2 V
     vsd5 = VDS_TAIL if "error" in m2_top else max(VDS_TAIL, corner.vdd - inputs.input_high - m2_top["vgs"])
@@ -708,7 +806,8 @@ def evaluate_built(tables, inputs, built, corner):
     gm6 = m6["gm"] * built.m6_width
     cgd6 = m6["cgd"] * built.m6_width
     c1 = ((m6["cgg"] - m6["cgd"]) * built.m6_width + m4["cgd"] * built.load_width
-          + m2["cgd"] * built.pair_width)
+          + m2["cgd"] * built.pair_width + source["cgd"] * built.shift_source_width
+          + sink["cgd"] * built.shift_sink_width)
     c2 = inputs.cl + m7["cgd"] * built.m7_width
     cc = tables.mim_capacitance(built.cc_side, built.cc_side, corner.cap)
     cc_effective = cc + cgd6 + inputs.wiring
@@ -716,7 +815,8 @@ def evaluate_built(tables, inputs, built, corner):
     p2 = second_pole_hz(gm6, cc_effective, c1, c2)
     rz = tables.resistance(built.rz_width, built.rz_length) * r_factor
     r_unit = tables.resistance(built.ladder_width, built.ladder_length) * r_factor
-    gain1 = gm1 / (m2["gds"] * built.pair_width + m4["gds"] * built.load_width)
+    gain1 = gm1 / (m2["gds"] * built.pair_width + m4["gds"] * built.load_width
+                   + source["gds"] * built.shift_source_width + sink["gds"] * built.shift_sink_width)
     gain2 = gm6 / (m6["gds"] * built.m6_width + m7["gds"] * built.m7_width
                    + 1.0 / (built.ladder_units * r_unit))
 
@@ -726,25 +826,41 @@ def evaluate_built(tables, inputs, built, corner):
     cgg_pair = m2["cgg"] * built.pair_width
     c_fb = cgg_pair / 2 + built.fb_extra
 
-    # Headroom at both ends of the input range
+    # Top of the input range
     top = float("nan")
     if "error" not in m2_top:
         top = pair_headroom(m5["vdsat"], m2_top["vgs"])
-    margin = float("nan")
-    if "error" not in m2_low:
-        margin = dr3_margin(inputs.input_low, m2_low["vgs"], m4["vgs"], m2_low["vdsat"], DR3_GUARD)
-    margin_flat = dr3_margin(inputs.input_low, m2_low_flat["vgs"], m4["vgs"], m2_low_flat["vdsat"], DR3_GUARD)
+
+    # Place d1 and x one shift below the gates, M3 looked up again at its own drain
+    m3 = load.by_density((i5 / 2) / built.load_width, VDS_LOAD)
+    m3 = load.by_density((i5 / 2) / built.load_width, shifted_drain(m3["vgs"], i_shift, r3))
+    d1 = shifted_drain(m3["vgs"], i_shift, r3)
+    x = shifted_drain(m6_bottom["vgs"], i_shift, r6)
+
+    # Bottom of the input range, M1 and M2 on their own drains
+    nan = float("nan")
+    vsg_low, vsdsat_low = (nan, nan) if "error" in m2_low else (m2_low["vgs"], m2_low["vdsat"])
+    margins = pair_drain_margins(inputs.input_low, vsg_low, vsdsat_low, m3["vgs"], m6_bottom["vgs"],
+                                 i_shift, r3, r6, DR3_GUARD)
+    flat = pair_drain_margins(inputs.input_low, m2_low_flat["vgs"], m2_low_flat["vdsat"], m3["vgs"],
+                              m6_bottom["vgs"], i_shift, r3, r6, DR3_GUARD)
+    sink_bottom = sink_table.by_density(i_sink / built.shift_sink_width, min(d1, x))
+    nmos_side = min(d1, x) - max(m3["vdsat"], sink_bottom["vdsat"])
     return {
         "corner": corner, "i_b": i_b, "r_b": r_b, "i5": i5, "i7": i7, "density": density,
-        "m2": m2, "m2_top": m2_top, "m2_low": m2_low, "m4": m4, "m5": m5, "m6": m6, "m7": m7,
+        "m2": m2, "m2_top": m2_top, "m2_low": m2_low, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7,
+        "m6_bottom": m6_bottom, "sink": sink,
         "gm1": gm1, "gm6": gm6, "cgd6": cgd6, "c1": c1, "c2": c2, "cc": cc, "cc_effective": cc_effective,
         "gbw": gbw, "bw_g8": gm1 / (TWO_PI * cc_effective) / 8, "p2": p2, "rz": rz,
         "rz_formula": nulling_resistor(cc, inputs.cl, c1, gm6), "zero": zero_hz(cc, rz, gm6),
         "a1_db": 20 * math.log10(gain1), "a2_db": 20 * math.log10(gain2),
         "a0_db": 20 * math.log10(gain1 * gain2), "r_unit": r_unit, "r_tap": r_tap,
         "cgg_pair": cgg_pair, "c_fb": c_fb, "tap_pole": pole_hz(r_tap, c_fb), "crossover_g2": gbw / 2,
-        "headroom": top, "headroom_limit": corner.vdd - inputs.input_high, "dr3_margin": margin,
-        "dr3_margin_flat": margin_flat,
+        "headroom": top, "headroom_limit": corner.vdd - inputs.input_high,
+        "i_shift": i_shift, "i_sink": i_sink, "r3": r3, "r6": r6, "vgs3": m3["vgs"], "vgs6": m6_bottom["vgs"],
+        "d1": d1, "x": x, "vsg_low": vsg_low, "vsdsat_low": vsdsat_low,
+        "m1_margin": margins["m1"], "m2_margin": margins["m2"],
+        "m1_margin_flat": flat["m1"], "m2_margin_flat": flat["m2"], "nmos_side": nmos_side,
     }
 
 
@@ -967,6 +1083,20 @@ DECIDED_PM = "loop_g1, pm_g1 and pm_min at every corner"
 DECIDED_BW = "ac_g8, bw_g8 at every corner"
 DECIDED_GAIN = "gain_g8, gain_error_g8 at every corner"
 DECIDED_TAP = "loop_g1, pm_min over the four codes at every corner"
+DECIDED_CROSSING_DRAIN = "function, gain_g8 and swing_g8 at the crossing (make crossings)"
+DECIDED_CROSSING_OUTPUT = "function at the crossing (make crossings), gain 8 from out = 0.15 V to 1.35 V"
+
+NAME_M2 = "M2 drain margin, x = VGS6 - I_ls R6"
+NAME_M1 = "M1 drain margin, d1 = VGS3 - I_ls R3"
+
+
+def at_corner(corner, at_corners, at_crossings):
+    return at_corners if corner in CORNERS else at_crossings
+
+
+def details(verbose):
+    """Return a context that shows the detailed tables only when asked for."""
+    return contextlib.nullcontext() if verbose else contextlib.redirect_stdout(io.StringIO())
 
 
 def print_built_inputs(tables, built):
@@ -975,29 +1105,47 @@ def print_built_inputs(tables, built):
         ("M1/M2", PAIR, built.pair_width, built.pair_length, "n-well on vdd"),
         ("bias core", PAIR, built.core_width, built.core_length,
          f"unit, K = {built.core_units} units with R_B, wells on their sources"),
-        ("M3/M4", LOAD, built.load_width, built.load_length, ""),
+        ("M3/M4", LOAD, built.load_width, built.load_length, "gates on mg"),
         ("M5", TAIL, built.tail_width, built.mirror_length,
          f"{built.tail_width / built.reference_width:g} units of the reference"),
-        ("M6", LOAD, built.m6_width, built.m6_length, ""),
+        ("M6", LOAD, built.m6_width, built.m6_length, "gate on xg"),
         ("M7", TAIL, built.m7_width, built.mirror_length,
          f"{built.m7_width / built.reference_width:g} units of the reference"),
         ("reference", TAIL, built.reference_width, built.mirror_length, "carries I_B"),
+        ("shift source", TAIL, built.shift_source_width, built.mirror_length,
+         f"{built.shift_source_width / built.reference_width:g} units of the reference, into mg and into xg"),
+        ("shift sink", BIAS_N, built.shift_sink_width, built.shift_sink_length,
+         f"{built.shift_sink_width / built.ng_diode_width:g} times the ng diode, out of d1 and out of x"),
+        ("isolation N", LOAD, built.isolation_n_width, built.isolation_n_length, "not evaluated here"),
+        ("isolation P", PAIR, built.isolation_p_width, built.isolation_p_length, "not evaluated here"),
     ]
     table(["device", "type", "W um", "L um", "note"],
           [[name, kind, f"{width:g}", f"{length:g}", note] for name, kind, width, length, note in rows])
+
+    def resistor(width, length):
+        return f"{tables.resistance(width, length) / 1e3:.2f} kOhm"
+
+    def mim(side):
+        return f"{tables.mim_capacitance(side, side, 'nom') * 1e12:.3f} pF"
+
     passives = [
         ("R_B", f"res_high_po w = {built.rb_width:g} l = {built.rb_length:g}",
-         f"{tables.resistance(built.rb_width, built.rb_length) / 1e3:.2f} kOhm"),
-        ("Rz", f"res_high_po w = {built.rz_width:g} l = {built.rz_length:g}",
-         f"{tables.resistance(built.rz_width, built.rz_length) / 1e3:.2f} kOhm"),
+         resistor(built.rb_width, built.rb_length)),
+        ("Rz", f"res_high_po w = {built.rz_width:g} l = {built.rz_length:g}, xg to Cc",
+         resistor(built.rz_width, built.rz_length)),
+        ("R3", f"res_high_po w = {built.shift_width:g} l = {built.shift1_length:g}, mg to d1",
+         resistor(built.shift_width, built.shift1_length)),
+        ("R6", f"res_high_po w = {built.shift_width:g} l = {built.shift2_length:g}, xg to x",
+         resistor(built.shift_width, built.shift2_length)),
         ("R_unit", f"res_high_po w = {built.ladder_width:g} l = {built.ladder_length:g}, "
-         f"{built.ladder_units} units", f"{tables.resistance(built.ladder_width, built.ladder_length) / 1e3:.2f} kOhm"),
-        ("Cc", f"cap_mim_m3_1 {built.cc_side:g} x {built.cc_side:g} um",
-         f"{tables.mim_capacitance(built.cc_side, built.cc_side, 'nom') * 1e12:.3f} pF"),
+         f"{built.ladder_units} units", resistor(built.ladder_width, built.ladder_length)),
+        ("Cc", f"cap_mim_m3_1 {built.cc_side:g} x {built.cc_side:g} um", mim(built.cc_side)),
+        ("C6", f"cap_mim_m3_1 {built.bypass_side:g} x {built.bypass_side:g} um, across R6", mim(built.bypass_side)),
     ]
     table(["passive", "device", "tt, 27 C"], [list(row) for row in passives])
-    print("  Resistances were measured by ngspice in the tables run, Cc follows the kit's area and edge terms.")
+    print("  Resistances were measured by ngspice in the tables run, the MIMs follow the kit's area and edge terms.")
     print("  Mirror currents follow the width ratios, and only the pair carries a body effect.")
+    print("  The isolation gate is left to the isolation and wakeup benches, since the tables hold no triode sweep.")
 
 
 def print_built_corners(results, inputs, built):
@@ -1008,10 +1156,12 @@ def print_built_corners(results, inputs, built):
         corner = result["corner"]
         ratio = result["p2"] / result["gbw"]
         checks += [
-            Check("as built", corner.name, f"p2/GBW >= {P2_OVER_GBW_MIN}", ratio >= P2_OVER_GBW_MIN, DECIDED_PM),
+            Check("as built", corner.name, f"p2/GBW >= {P2_OVER_GBW_MIN}", ratio >= P2_OVER_GBW_MIN, DECIDED_PM,
+                  f"{ratio:.2f}"),
             Check("as built", corner.name, f"bw_g8 estimate >= {BW_G8_BUDGET / 1e6} MHz",
-                  result["bw_g8"] >= BW_G8_BUDGET, DECIDED_BW),
-            Check("as built", corner.name, f"A0 >= {A0_MIN_DB} dB", result["a0_db"] >= A0_MIN_DB, DECIDED_GAIN),
+                  result["bw_g8"] >= BW_G8_BUDGET, DECIDED_BW, f"{result['bw_g8'] / 1e6:.2f} MHz"),
+            Check("as built", corner.name, f"A0 >= {A0_MIN_DB} dB", result["a0_db"] >= A0_MIN_DB, DECIDED_GAIN,
+                  f"{result['a0_db']:.1f} dB"),
         ]
         rows.append([corner.name, f"{result['i_b'] * 1e6:.2f}", f"{result['i5'] * 1e6:.0f}",
                      f"{result['i7'] * 1e6:.0f}", f"{result['gm1'] * 1e6:.0f}", f"{result['gm6'] * 1e3:.2f}",
@@ -1023,6 +1173,7 @@ def print_built_corners(results, inputs, built):
            "GBW MHz", "p2/GBW", "-z/p2", "bw_g8 est", "A1+A2=A0 dB"], rows)
     print(f"  gm1 with the input at {built.input_dc:g} V; GBW = gm1/(2 pi Cc); p2 counts Cc + Cgd6 + "
           f"{inputs.wiring * 1e15:.0f} fF wiring")
+    print("  C1 lumps x and xg, which C6 ties together, and counts the shift source and sink; A1 counts their gds")
     print("  bw_g8 est = gm1/(2 pi (Cc + Cgd6 + wiring))/8 in MHz; -z/p2 is the Rz zero over p2")
     tt = results[0]
     print(f"  Rz as built {tt['rz']:.0f} Ohm at tt, zero-on-p2 formula {tt['rz_formula']:.0f} Ohm")
@@ -1032,73 +1183,104 @@ def print_built_corners(results, inputs, built):
 
 
 def print_built_headroom(results, inputs):
-    section("As built headroom, pair n-well on vdd")
+    section("As built headroom, top of the input range and output stage")
     rows = []
     checks = []
     for result in results:
         corner = result["corner"]
-        top, low = result["m2_top"], result["m2_low"]
+        top = result["m2_top"]
         top_ok = result["headroom"] <= result["headroom_limit"]
         tail_ok = result["m5"]["vdsat"] <= M5_VSDSAT_MAX
-        dr3_ok = result["dr3_margin"] >= 0
-        checks += [Check("as built", corner.name, f"top of range VSD,sat5 + VSG <= VDD - {inputs.input_high} V",
-                         top_ok),
-                   Check("as built", corner.name, "DR3 margin with body effect", dr3_ok, DECIDED_DR3)]
+        checks.append(Check("as built", corner.name, f"top of range VSD,sat5 + VSG <= VDD - {inputs.input_high} V",
+                            top_ok, figure=f"{result['headroom']:.3f} V against {result['headroom_limit']:.2f} V"))
 
         # The tail's budget belongs to the top of the range at low supply and cold
         if corner.name in ("ss_cold", CROSSING.name):
-            checks.append(Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok))
+            checks.append(Check("as built", corner.name, f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", tail_ok,
+                                figure=f"{result['m5']['vdsat']:.3f} V"))
 
         # The output stage's budgets at both ends of the output range
+        decided = at_corner(corner, DECIDED_OUTPUT, DECIDED_CROSSING_OUTPUT)
         checks += [Check("as built", corner.name, f"M6 VDS,sat <= {M6_VDSAT_MAX} V",
-                         result["m6"]["vdsat"] <= M6_VDSAT_MAX, DECIDED_OUTPUT),
+                         result["m6"]["vdsat"] <= M6_VDSAT_MAX, decided, f"{result['m6']['vdsat']:.3f} V"),
                    Check("as built", corner.name, f"M7 VSD,sat <= {M7_VSDSAT_MAX} V",
-                         result["m7"]["vdsat"] <= M7_VSDSAT_MAX, DECIDED_OUTPUT)]
+                         result["m7"]["vdsat"] <= M7_VSDSAT_MAX, decided, f"{result['m7']['vdsat']:.3f} V")]
         top_cells = ["n/a", "n/a"] if "error" in top else [f"{top['vsb']:.3f}", f"{top['vgs']:.3f}"]
-        if "error" in low:
-            low_cells = ["n/a", "n/a", f"{result['m4']['vgs']:.3f}", "n/a", "n/a"]
-        else:
-            vsd2 = inputs.input_low + low["vgs"] - result["m4"]["vgs"]
-            low_cells = [f"{low['vsb']:.3f}", f"{low['vgs']:.3f}", f"{result['m4']['vgs']:.3f}", f"{vsd2:+.3f}",
-                         f"{low['vdsat']:.3f}"]
         rows.append([corner.name, f"{corner.vdd:.2f}", f"{result['i_b'] * 1e6:.2f}"] + top_cells
                     + [f"{result['m5']['vdsat']:.3f}",
                        verdict(tail_ok) if corner.name in ("ss_cold", CROSSING.name) else "",
-                       f"{result['headroom']:.3f}",
-                       f"{result['headroom_limit']:.2f}", verdict(top_ok)] + low_cells
-                    + [f"{result['dr3_margin'] * 1e3:+.0f}", f"{result['dr3_margin_flat'] * 1e3:+.0f}",
-                       verdict(dr3_ok)])
+                       f"{result['headroom']:.3f}", f"{result['headroom_limit']:.2f}", verdict(top_ok),
+                       f"{result['m6']['vdsat']:.3f}", f"{result['m7']['vdsat']:.3f}"])
     print(f"  top, input {inputs.input_high} V: VSD,sat5 + VSG(pair) <= VDD - {inputs.input_high} V, "
           f"with VSD,sat5 <= {M5_VSDSAT_MAX} V at ss_cold and {CROSSING.name}")
-    print(f"  bottom, input {inputs.input_low * 1e3:.2f} mV: VSD2 = Vin + VSG2 - VGS3 >= VSD,sat2 + "
-          f"{DR3_GUARD * 1e3:.0f} mV")
-    print("  VSB solves VSB = VDD - Vin - VSG(VSB); the flat column repeats DR3 at VSB = 0")
-    table(["corner", "VDD", "I_B uA", "VSBtop", "VSGtop", "VSDsat5", "", "sum", "limit", "",
-           "VSBlow", "VSG2", "VGS3", "VSD2", "VSDsat2", "DR3 mV", "flat mV", ""], rows)
+    print(f"  output: M6 VDS,sat <= {M6_VDSAT_MAX} V and M7 VSD,sat <= {M7_VSDSAT_MAX} V")
+    print("  VSB solves VSB = VDD - Vin - VSG(VSB) with the pair's n-well on vdd")
+    table(["corner", "VDD", "I_B uA", "VSBtop", "VSGtop", "VSDsat5", "", "sum", "limit", "", "VDSsat6",
+           "VSDsat7"], rows)
     for result in results:
-        for name in ("m2_top", "m2_low"):
-            if "error" in result[name]:
-                print(f"  {result['corner'].name}: no pair operating point: {result[name]['error']}")
+        if "error" in result["m2_top"]:
+            print(f"  {result['corner'].name}: no pair operating point: {result['m2_top']['error']}")
 
-    # Name the three cases that the plan singles out
+    # Name the cases that the plan singles out
     by_name = {r["corner"].name: r for r in results}
-    hot = by_name.get("ff_hot")
-    if hot is not None:
-        print(f"  DR3 margin at ff_hot, input {inputs.input_low * 1e3:.2f} mV: {hot['dr3_margin'] * 1e3:+.0f} mV "
-              f"with the body effect ({hot['dr3_margin_flat'] * 1e3:+.0f} mV at VSB = 0)")
     for name in ("ss_cold", CROSSING.name):
         result = by_name.get(name)
         if result is not None:
             spare = result["headroom_limit"] - result["headroom"]
             print(f"  top of the range at {name}: {result['headroom']:.3f} V against "
                   f"{result['headroom_limit']:.2f} V ({spare * 1e3:+.0f} mV), VSD,sat5 {result['m5']['vdsat']:.3f} V")
-    print("  output stage: " + ", ".join(
-        f"{r['corner'].name} M6 {r['m6']['vdsat']:.3f} V M7 {r['m7']['vdsat']:.3f} V" for r in results)
-        + f" (VDS,sat, budgets {M6_VDSAT_MAX} V and {M7_VSDSAT_MAX} V)")
     cold, crossing = by_name.get("ss_cold"), by_name.get(CROSSING.name)
     if cold is not None and crossing is not None:
         print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "
               f"I_B {crossing['i_b'] * 1e6:.2f} uA, {crossing['i_b'] / cold['i_b']:.2f} times ss_cold")
+    return checks
+
+
+def margin_cell(value):
+    return "n/a" if math.isnan(value) else f"{value * 1e3:+.0f}"
+
+
+def print_built_margins(results, inputs):
+    section("As built pair drain margins at the bottom of the input range")
+    rows = []
+    checks = []
+    for result in results:
+        corner = result["corner"]
+        decided = at_corner(corner, DECIDED_DR3, DECIDED_CROSSING_DRAIN)
+        m2_ok, m1_ok = margin_ok(result["m2_margin"]), margin_ok(result["m1_margin"])
+        checks += [Check("as built", corner.name, NAME_M2, m2_ok, decided, f"{margin_cell(result['m2_margin'])} mV"),
+                   Check("as built", corner.name, NAME_M1, m1_ok, decided, f"{margin_cell(result['m1_margin'])} mV")]
+        low = result["m2_low"]
+        pair_cells = ["n/a", "n/a", "n/a"] if "error" in low else [
+            f"{low['vsb']:.3f}", f"{low['vgs']:.3f}", f"{low['vdsat']:.3f}"]
+        spare = result["headroom_limit"] - result["headroom"]
+        rows.append([corner.name, f"{corner.vdd:.2f}", f"{result['i_b'] * 1e6:.2f}",
+                     f"{result['i_shift'] * 1e6:.1f}"] + pair_cells
+                    + [f"{result['vgs6']:.3f}", f"{result['i_shift'] * result['r6']:.3f}", f"{result['x']:.3f}",
+                       margin_cell(result["m2_margin"]), f"{result['vgs3']:.3f}",
+                       f"{result['i_shift'] * result['r3']:.3f}", f"{result['d1']:.3f}",
+                       margin_cell(result["m1_margin"]), margin_cell(result["m2_margin_flat"]),
+                       f"{result['nmos_side'] * 1e3:+.0f}", "n/a" if math.isnan(spare) else f"{spare * 1e3:+.0f}",
+                       verdict(m2_ok and m1_ok)])
+    print(f"  input {inputs.input_low * 1e3:.2f} mV (out {inputs.output_low} V at gain 8): "
+          f"VSD2 = Vin + VSG2 - (VGS6 - I_ls R6) and VSD1 = Vin + VSG1 - (VGS3 - I_ls R3),")
+    print(f"  each >= VSD,sat of the pair + {DR3_GUARD * 1e3:.0f} mV; VSG1 = VSG2 because both carry I5/2 "
+          "with fb at inp")
+    print(f"  VGS6 at out {inputs.output_low} V (the tables start at VDS 0.2 V), VGS3 at M3's own drain d1, "
+          "R3 and R6 at the corner's resistance")
+    print("  flat repeats the M2 margin at VSB = 0; NMOS is the least VDS - VDS,sat of M3, M4 and the sinks at d1 "
+          "and x; top is the spare of the top of the range (figures only, not checks)")
+    table(["corner", "VDD", "I_B uA", "I_ls uA", "VSBlow", "VSG2", "VSDsat", "VGS6", "I R6", "x", "M2 mV",
+           "VGS3", "I R3", "d1", "M1 mV", "flat mV", "NMOS mV", "top mV", ""], rows)
+    for result in results:
+        if "error" in result["m2_low"]:
+            print(f"  {result['corner'].name}: no pair operating point: {result['m2_low']['error']}")
+
+    hot = next((r for r in results if r["corner"].name == "ff_hot"), None)
+    if hot is not None:
+        print(f"  DR3 margin at ff_hot, input {inputs.input_low * 1e3:.2f} mV: M2 {margin_cell(hot['m2_margin'])} mV "
+              f"at x, M1 {margin_cell(hot['m1_margin'])} mV at d1 "
+              f"(M2 {margin_cell(hot['m2_margin_flat'])} mV at VSB = 0)")
     return checks
 
 
@@ -1123,29 +1305,80 @@ def print_built_tap(results, built):
     print(f"  ff_cold: tap pole {cold['tap_pole'] / 1e6:.0f} MHz >= {TAP_POLE_MIN / 1e6:.0f} MHz: "
           f"{verdict(ok_absolute)}; >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover "
           f"({TAP_OVER_CROSSOVER * cold['crossover_g2'] / 1e6:.0f} MHz): {verdict(ok_relative)}")
-    return [Check("as built", "ff_cold", f"tap pole >= {TAP_POLE_MIN / 1e6:.0f} MHz", ok_absolute, DECIDED_TAP),
+    figure = f"{cold['tap_pole'] / 1e6:.0f} MHz"
+    return [Check("as built", "ff_cold", f"tap pole >= {TAP_POLE_MIN / 1e6:.0f} MHz", ok_absolute, DECIDED_TAP,
+                  figure),
             Check("as built", "ff_cold", f"tap pole >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover",
-                  ok_relative, DECIDED_TAP)]
+                  ok_relative, DECIDED_TAP, f"{cold['tap_pole'] / cold['crossover_g2']:.1f} times")]
 
 
-def print_summary(checks):
+def grouped(checks):
+    """Return the checks grouped by name, in the order that the names first appear."""
+    groups = {}
+    for check in checks:
+        groups.setdefault(check.name, []).append(check)
+    return groups
+
+
+def print_key_sizes(tables, built, tt):
+    print("  as built: M1/M2 {0} {1:g}/{2:g}, M3/M4 {3} {4:g}/{5:g}, M6 {3} {6:g}/{7:g}, M5 and M7 {8} "
+          "{9:g}/{11:g} and {10:g}/{11:g} um".format(
+              PAIR, built.pair_width, built.pair_length, LOAD, built.load_width, built.load_length,
+              built.m6_width, built.m6_length, TAIL, built.tail_width, built.m7_width, built.mirror_length))
+    print(f"  res_high_po R_B {built.rb_width:g} x {built.rb_length:g}, Rz {built.rz_width:g} x {built.rz_length:g}, "
+          f"R3 {built.shift_width:g} x {built.shift1_length:g}, R6 {built.shift_width:g} x {built.shift2_length:g} um; "
+          f"cap_mim_m3_1 Cc {built.cc_side:g} and C6 {built.bypass_side:g} um square")
+    print(f"  at tt: I_B {tt['i_b'] * 1e6:.2f} uA, I5 {tt['i5'] * 1e6:.0f} uA, I7 {tt['i7'] * 1e6:.0f} uA, "
+          f"R_B {tt['r_b'] / 1e3:.2f} kOhm, Rz {tt['rz'] / 1e3:.2f} kOhm, "
+          f"Cc {tables.mim_capacitance(built.cc_side, built.cc_side, 'nom') * 1e12:.3f} pF, "
+          f"C6 {tables.mim_capacitance(built.bypass_side, built.bypass_side, 'nom') * 1e12:.3f} pF")
+    print(f"  level shift at tt: {tt['i_shift'] * 1e6:.1f} uA through R3 {tt['r3'] / 1e3:.2f} kOhm "
+          f"(mg to d1, {tt['i_shift'] * tt['r3']:.3f} V) and R6 {tt['r6'] / 1e3:.2f} kOhm "
+          f"(xg to x, {tt['i_shift'] * tt['r6']:.3f} V)")
+    print(f"  isolation gate {LOAD} {built.isolation_n_width:g}/{built.isolation_n_length:g} and {PAIR} "
+          f"{built.isolation_p_width:g}/{built.isolation_p_length:g} um, left to the isolation and wakeup benches")
+
+
+def print_margin_summary(results, crossings, inputs):
+    print(f"  pair drain margins at {inputs.input_low * 1e3:.2f} mV in, VSD - (VSD,sat + {DR3_GUARD * 1e3:.0f} mV):")
+    rows = [[r["corner"].name, f"{r['i_b'] * 1e6:.2f}", f"{r['vsdsat_low']:.3f}", margin_cell(r["m2_margin"]),
+             margin_cell(r["m1_margin"])] for r in results]
+    table(["corner", "I_B uA", "VSDsat V", "M2 at x mV", "M1 at d1 mV"], rows)
+    if crossings:
+        name2, least2 = worst_margin([(r["corner"].name, r["m2_margin"]) for r in crossings])
+        name1, least1 = worst_margin([(r["corner"].name, r["m1_margin"]) for r in crossings])
+        print(f"  {len(crossings)} crossings: least M2 {margin_cell(least2)} mV at {name2}, "
+              f"least M1 {margin_cell(least1)} mV at {name1}")
+
+
+def print_summary(checks, tables, built, results, crossings, inputs):
     section("Summary")
+    print_key_sizes(tables, built, results[0])
+    print_margin_summary(results, crossings, inputs)
     first = [c for c in checks if c.section == "first cut"]
-    built = [c for c in checks if c.section == "as built"]
+    as_built = [c for c in checks if c.section == "as built"]
     print("  first cut I7 = 2 I5: FAIL (recorded failing case)")
     print(f"  first cut I7 = 4 I5: {sum(c.ok for c in first)} of {len(first)} checks pass "
           "(recorded, the as-built sizes replace it)")
-    print(f"  as built: {sum(c.ok for c in built)} of {len(built)} checks pass")
-    for check in first:
-        if not check.ok:
-            print(f"  missed in the first cut: {check.label()}")
-    for check in built:
-        if not check.ok and check.decided_by:
-            print(f"  missed in the hand calculation: {check.label()} (decided on the circuit by {check.decided_by})")
-    hard = [check for check in built if not check.ok and not check.decided_by]
-    for check in hard:
-        print(f"  FAIL as built: {check.label()}")
-    print("  All figures are a hand calculation on gm/ID tables, not a circuit simulation.")
+    for name, group in grouped(first).items():
+        missed = [c.corner for c in group if not c.ok]
+        if missed:
+            print(f"    missed in the first cut: {name} at {', '.join(missed)}")
+    print(f"  as built: {sum(c.ok for c in as_built)} of {len(as_built)} checks pass")
+    for name, group in grouped(as_built).items():
+        passed = sum(c.ok for c in group)
+        hard = [c for c in group if not c.ok and not c.decided_by]
+        status = "pass" if passed == len(group) else "FAIL" if hard else "miss"
+        print(f"    {status}  {name}: {passed} of {len(group)}")
+        for decided_by in dict.fromkeys(c.decided_by for c in group if not c.ok and c.decided_by):
+            misses = [f"{c.corner} ({c.figure})" for c in group if not c.ok and c.decided_by == decided_by]
+            print(f"          missed in the hand calculation at {', '.join(misses)}; decided on the circuit by "
+                  f"{decided_by}")
+        for check in hard:
+            print(f"          FAIL as built: {check.label()} ({check.figure})")
+    print("  All figures are a hand calculation on gm/ID tables, not a circuit simulation; "
+          "--verbose prints every table.")
+    hard = [check for check in as_built if not check.ok and not check.decided_by]
     if hard:
         print("sizing: FAIL, as-built checks missed: " + ", ".join(c.label() for c in hard))
     else:
@@ -1154,55 +1387,72 @@ def print_summary(checks):
     return exit_status(checks)
 
 
-def run(tables, inputs, built=None):
+def run(tables, inputs, built=None, crossings=(), verbose=False, crossings_source="no crossings file"):
     built = built or Built()
     print("baogainstage op-amp first cut from gm/ID tables")
     print("This is a hand-calculation model on ngspice DC tables, not a circuit simulation.")
-    print(f"tables: {tables.directory} ({tables.index.get('ngspice', 'ngspice')})")
-    needs = {(device, corner.point, length)
-             for device, length in inputs.lengths_needed() | built.lengths_needed()
-             for corner in CORNERS + (CROSSING,)}
+    print(f"tables: {tables.directory} ({tables.index.get('ngspice', 'ngspice')}), points "
+          + ", ".join(tables.index["points"]))
+    print(f"crossings: {crossings_source}, {len(crossings)} corners")
+    corners = CORNERS + (CROSSING,)
+    needs = {(device, corner.point, length) for device, length in inputs.lengths_needed()
+             for corner in corners}
+    needs |= {(device, corner.point, length) for device, length in built.lengths_needed()
+              for corner in corners + tuple(crossings)}
     tables.require(sorted(needs))
-    tables.require_body(sorted({(PAIR, corner.point, built.pair_length) for corner in CORNERS + (CROSSING,)}))
-    print_inputs(inputs)
+    tables.require_body(sorted({(PAIR, corner.point, built.pair_length) for corner in corners + tuple(crossings)}))
 
     # Recorded first cut and its departure
-    first = size(tables, replace(inputs, i7_over_i5=2.0))
-    print_first_cut(tables, first)
-    design = size(tables, inputs)
-    if design.failure:
-        raise SizingError(f"the departure I7 = {inputs.i7_over_i5:g} I5 cannot be sized: {design.failure}")
-    procedure = [("tt", "I7 >= I5 (1 + CL/Cc)", print_design(design))]
-    print_devices(tables, design)
-    results = [evaluate(tables, design, corner) for corner in CORNERS]
-    procedure += print_corners(results)
-    crossing = evaluate(tables, design, CROSSING)
-    procedure += print_headroom(results + [crossing], inputs)
-    cold = next(r for r in results if r["corner"].name == "ss_cold")
-    print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "
-          f"I_B {crossing['i_b'] * 1e6:.2f} uA, {crossing['i_b'] / cold['i_b']:.2f} times ss_cold, "
-          f"VSD,sat5 {crossing['vsdsat5'] / cold['vsdsat5']:.2f} times")
-    procedure += print_tap_pole(tables, design, results, inputs)
+    print(f"  first cut: procedure at tt, I7 = 2 I5 and {inputs.i7_over_i5:g} I5, then the five corners and "
+          f"{CROSSING.name}", flush=True)
+    with details(verbose):
+        print_inputs(inputs)
+        first = size(tables, replace(inputs, i7_over_i5=2.0))
+        print_first_cut(tables, first)
+        design = size(tables, inputs)
+        if design.failure:
+            raise SizingError(f"the departure I7 = {inputs.i7_over_i5:g} I5 cannot be sized: {design.failure}")
+        procedure = [("tt", "I7 >= I5 (1 + CL/Cc)", print_design(design))]
+        print_devices(tables, design)
+        results = [evaluate(tables, design, corner) for corner in CORNERS]
+        procedure += print_corners(results)
+        crossing = evaluate(tables, design, CROSSING)
+        procedure += print_headroom(results + [crossing], inputs)
+        cold = next(r for r in results if r["corner"].name == "ss_cold")
+        print(f"  {CROSSING.name} is ss, {CROSSING.vdd} V, {CROSSING.temp:.0f} C with low resistance: "
+              f"I_B {crossing['i_b'] * 1e6:.2f} uA, {crossing['i_b'] / cold['i_b']:.2f} times ss_cold, "
+              f"VSD,sat5 {crossing['vsdsat5'] / cold['vsdsat5']:.2f} times")
+        procedure += print_tap_pole(tables, design, results, inputs)
     checks = [Check("first cut", corner, name, ok) for corner, name, ok in procedure]
 
     # As built
-    print_built_inputs(tables, built)
+    if verbose:
+        print()
+    print(f"  as built: the five corners, {CROSSING.name} and {len(crossings)} crossings", flush=True)
     built_results = [evaluate_built(tables, inputs, built, corner) for corner in CORNERS]
     built_crossing = evaluate_built(tables, inputs, built, CROSSING)
-    checks += print_built_corners(built_results, inputs, built)
-    checks += print_built_headroom(built_results + [built_crossing], inputs)
-    checks += print_built_tap(built_results, built)
-    return print_summary(checks)
+    crossing_results = [evaluate_built(tables, inputs, built, corner) for corner in crossings]
+    with details(verbose):
+        print_built_inputs(tables, built)
+        checks += print_built_corners(built_results, inputs, built)
+        checks += print_built_headroom(built_results + [built_crossing], inputs)
+        checks += print_built_margins(built_results + [built_crossing] + crossing_results, inputs)
+        checks += print_built_tap(built_results, built)
+    return print_summary(checks, tables, built, built_results + [built_crossing], crossing_results, inputs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Sizing of the baogainstage op-amp from gm/ID tables: the procedure's first cut and the "
                     "design as built",
-        epilog="Exit status: 1 when the tables are missing or garbled; 2 when an as-built check misses that "
-               "no circuit simulation decides; 0 otherwise. Misses of the recorded first cut and of the "
-               "hand-calculation budgets are printed and do not set the status.")
+        epilog="Exit status: 1 when the tables or the crossings file are missing, incomplete or garbled; 2 when "
+               "an as-built check misses that no circuit simulation decides; 0 otherwise. Misses of the recorded "
+               "first cut and of the hand-calculation budgets are printed and do not set the status.")
     parser.add_argument("--tables", default="build/tables", help="directory of tables and index.json")
+    parser.add_argument("--crossings", default=CROSSINGS_FILE,
+                        help="corners of make crossings, evaluated as built (default %(default)s)")
+    parser.add_argument("--verbose", "-v", action="store_true",
+                        help="print every table of the procedure and of the design as built, not only the summary")
     first_cut = parser.add_argument_group("first cut")
     first_cut.add_argument("--r-unit", type=float, default=6e3, help="ladder unit resistance, Ohm (nominal)")
     first_cut.add_argument("--sense-cap", type=float, default=0.1e-12, help="sense-gate capacitance at fb, F")
@@ -1223,7 +1473,11 @@ def main(argv=None):
     built = Built(**{item.name: getattr(args, "built_" + item.name) for item in fields(Built)})
     try:
         tables = Tables(args.tables)
-        return run(tables, inputs, built)
+        crossings = load_crossings(args.crossings, tables.index["points"])
+        source = Path(args.crossings).resolve()
+        with contextlib.suppress(ValueError):
+            source = source.relative_to(Path.cwd())
+        return run(tables, inputs, built, crossings, args.verbose, str(source))
     except (SizingError, Unreachable) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1

@@ -17,34 +17,38 @@ import numpy as np
 DEVICES = {
     "nfet_01v8": ("n", (0.15, 0.5, 1.0, 2.0)),
     "pfet_01v8": ("p", (0.15, 0.5, 1.0, 2.0)),
-    "nfet_01v8_lvt": ("n", (0.15, 0.5, 1.0, 2.0)),
+    "nfet_01v8_lvt": ("n", (0.15, 0.5, 0.75, 1.0, 2.0)),
     "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 2.0)),
 }
 
-# Process and temperature points of the five corners
+# Process and temperature points of the five corners and the skewed crossings
 POINTS = {
     "tt_27": ("tt", 27),
     "ss_m40": ("ss", -40),
     "ss_85": ("ss", 85),
     "ff_m40": ("ff", -40),
     "ff_85": ("ff", 85),
+    "fs_m40": ("fs", -40),
+    "fs_85": ("fs", 85),
+    "sf_m40": ("sf", -40),
+    "sf_85": ("sf", 85),
 }
+PROCESS_ORDER = ("tt", "ss", "ff", "fs", "sf")
 
 # Body-effect sweep of the input pair's device
 BODY_DEVICE = "pfet_01v8_lvt"
 BODY_LENGTH = 1.0
 VSB_VALUES = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
-# res_high_po geometries measured at tt, 27 C; resistance is linear in length
-RESISTOR_WIDTHS = (1.0, 3.0)
-RESISTOR_LENGTHS = (5.0, 50.0)
+# res_high_po geometries (width, length) measured at tt, 27 C; resistance is linear in length
+RESISTOR_GEOMETRIES = ((1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0), (1.41, 5.0), (1.41, 60.0))
 RESISTOR_POINT = "tt_27"
 RESISTOR_VOLTAGE = 1.0
 
 WIDTH = 10.0
 VGS_STEP = 0.01
 VGS_MAX = 1.8
-VDS_VALUES = (0.2, 0.5, 0.9)
+VDS_VALUES = (0.2, 0.3, 0.4, 0.5, 0.9)
 QUANTITIES = ("id_w", "gm", "gds", "gm_id", "cgg", "cgd", "cgs", "vth", "vdsat")
 MODEL_PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cgs", "cgso", "cgdo", "cgbo")
 MAX_PROCESSES = 2
@@ -122,11 +126,8 @@ def body_instances():
 
 def resistor_instances():
     """Yield (tag, width, length) for the resistors of the tt deck."""
-    index = 0
-    for width in RESISTOR_WIDTHS:
-        for length in RESISTOR_LENGTHS:
-            yield f"r{index}", width, length
-            index += 1
+    for index, (width, length) in enumerate(RESISTOR_GEOMETRIES):
+        yield f"r{index}", width, length
 
 
 def inner_name(tag, device):
@@ -425,7 +426,7 @@ def build(out_dir, pdk_root):
     files = []
     body = []
     resistors = []
-    processes = sorted({process for process, _ in POINTS.values()}, key=["tt", "ss", "ff"].index)
+    processes = sorted({process for process, _ in POINTS.values()}, key=PROCESS_ORDER.index)
     with tempfile.TemporaryDirectory(prefix="gmid_") as scratch:
         workdir = Path(scratch)
         pending = list(processes)

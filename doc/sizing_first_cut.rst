@@ -3,18 +3,21 @@ First cut of the op-amp: the I7 = 2 I5 failing case
 
 The op-amp is sized by the two-stage Miller procedure, applied to gm/ID tables
 of the SKY130 1.8 V devices. The tables come from ngspice DC sweeps at the
-process and temperature points of the five corners, and the sizing script
-holds the tt sizes fixed while it moves the bias, the resistors and the MIM
-capacitor to each corner. You rebuild both, and run the tests of the script,
-with::
+process and temperature points of the five corners and of the skewed
+crossings (fs and sf at -40 C and 85 C), and the sizing script holds the tt
+sizes fixed while it moves the bias, the resistors and the MIM capacitor to
+each corner. You rebuild both, and run the tests of the script, with::
 
    python3 -m baogainstage.tables --out build/tables
-   python3 -m baogainstage.sizing --tables build/tables
+   python3 -m baogainstage.sizing --tables build/tables --verbose
    python3 -m pytest -q tests/test_sizing.py
 
-The figures below were printed by these commands (ngspice-45, sky130A, M3/M4
-and M6 at L = 1 um in the first cut). They are a hand calculation on the
-tables, not a circuit simulation.
+Without ``--verbose`` the script prints only its summary, which is what
+``make sizing`` shows in CI: the key sizes, the input pair's drain margins,
+one verdict line for each check and the bench that decides each miss. The
+figures below were printed by the full run (ngspice-45, sky130A, M3/M4 and M6
+at L = 1 um in the first cut). They are a hand calculation on the tables, not
+a circuit simulation.
 
 The procedure's own cut
 -----------------------
@@ -115,13 +118,18 @@ The design as built
 
 The netlists in circuits/ answer these items with other sizes. The pair is
 32/1 um with its n-well on vdd, M3/M4 are 48/2 um, M5 is 80/1 um, M6 is
-256/1 um, M7 is 320/1 um, their pfet_01v8 reference is 10/1 um, Cc is 23.5 x 23.5 um of cap_mim_m3_1 and the ladder units are
-res_high_po 3 x 50 um. The script evaluates these sizes, which are the
-defaults of its ``--built-*`` options, on the same tables. For the pair the
-tables run also sweeps pfet_01v8_lvt at L = 1 um with VSB from 0 to 1.5 V, and
-the script solves VSB = VDD - Vin - VSG(VSB) at each input. The same run
-measures the res_high_po resistances at tt (R_B 13.37 kOhm, Rz 2.00 kOhm,
-ladder unit 5.55 kOhm). GBW is gm1/(2 pi Cc) with gm1 at an input of 0.1 V.
+384/0.75 um, M7 is 320/1 um, their pfet_01v8 reference is 10/1 um and the
+ladder units are res_high_po 3 x 50 um. R_B (57 um), Rz (9 um) and the two
+level-shift resistors (31 um and 26 um) are res_high_po 1.41 um wide, a width
+that the layout generator draws. Cc is 22.4 x 22.4 um of cap_mim_m3_1 on xg,
+and C6 (20 x 20 um) bypasses the x-side shift resistor. The script evaluates
+these sizes, which are the defaults of its ``--built-*`` options, on the same
+tables. For the pair the tables run also sweeps pfet_01v8_lvt at L = 1 um with
+VSB from 0 to 1.5 V, and the script solves VSB = VDD - Vin - VSG(VSB) at each
+input. The same run measures the res_high_po resistances at tt (R_B
+13.41 kOhm, Rz 2.35 kOhm, R3 7.42 kOhm, R6 6.27 kOhm, ladder unit
+5.55 kOhm). GBW is gm1/(2 pi Cc) with gm1 at an input of 0.1 V, and A0 counts
+the gds of the level-shift source and sink at x.
 
 .. list-table:: As built at each corner
    :header-rows: 1
@@ -133,62 +141,156 @@ ladder unit 5.55 kOhm). GBW is gm1/(2 pi Cc) with gm1 at an input of 0.1 V.
      - C1 (fF)
      - GBW (MHz)
      - p2/GBW
-     - DR3 margin (mV)
+     - A0 (dB)
      - Tap pole (MHz)
    * - tt
      - 384
-     - 4.98
-     - 66.1
-     - 1334
-     - 54.7
-     - 2.61
-     - +83
+     - 5.81
+     - 98.3
+     - 1456
+     - 60.0
+     - 2.55
+     - 63.8
      - 180
    * - ss_cold
-     - 348
-     - 4.18
-     - 63.6
-     - 1346
-     - 44.0
-     - 2.82
-     - +212
+     - 347
+     - 4.71
+     - 94.9
+     - 1468
+     - 48.3
+     - 2.66
+     - 64.7
      - 188
    * - ss_hot
-     - 315
-     - 4.10
-     - 63.9
-     - 1299
-     - 39.9
-     - 3.12
-     - +53
+     - 314
+     - 4.71
+     - 94.9
+     - 1420
+     - 43.8
+     - 3.00
+     - 62.9
      - 153
    * - ff_cold
-     - 488
-     - 6.17
-     - 68.4
-     - 1384
-     - 78.6
-     - 2.10
-     - +121
+     - 487
+     - 7.17
+     - 101.9
+     - 1515
+     - 86.3
+     - 2.03
+     - 64.4
      - 222
    * - ff_hot
-     - 434
-     - 5.93
-     - 68.8
-     - 1341
-     - 70.0
+     - 433
+     - 7.12
+     - 102.1
+     - 1475
+     - 76.8
      - 2.31
-     - -48
+     - 59.6
      - 184
 
-At ff_hot with the input at 18.75 mV the body effect lifts VSG2 to 0.787 V,
-so VSD2 is 0.276 V against a VSD,sat2 of 0.273 V. The pair is just saturated
-but the 50 mV guard is missed by 48 mV. With the bulk on the source the
-margin would be -269 mV.
+The x-side sink runs close to its own VDS,sat at ff_hot (x at 0.35 V against
+0.25 V), and its gds is then close to that of M2, so A0 falls to 59.6 dB
+there. The gain_g8 bench decides this budget at every corner.
+
+Both drains of the input pair sit one level shift below the gates that they
+feed. A PMOS source of 2 I_B (18.8 uA at tt) feeds mg and xg, flows down R3
+and R6 to d1 and x, and is returned there by an NMOS sink mirrored from ng.
+With the input at 18.75 mV (out = 0.15 V at gain 8) the script therefore
+takes VSD2 = Vin + VSG2 - (VGS6 - I_ls R6) and VSD1 = Vin + VSG1 -
+(VGS3 - I_ls R3), and checks each against the pair's VSD,sat plus 50 mV. VGS6
+is taken at M6's current with its drain at 0.2 V, the lowest drain voltage of
+the tables. VGS3 is taken at M3's own drain d1, and R3 and R6 at the corner's
+resistance and temperature. The margins are evaluated at the five corners, at
+ss_cold_low_r and at every crossing of benches/crossings.toml. If the tables
+lack the process point of a crossing, the script stops with exit status 1.
+
+.. list-table:: Margins of M2 and M1 over VSD,sat + 50 mV at 18.75 mV input
+   :header-rows: 1
+
+   * - Corner
+     - I_B (uA)
+     - VSD,sat (V)
+     - M2 at x (mV)
+     - M1 at d1 (mV)
+   * - tt
+     - 9.39
+     - 0.192
+     - +218
+     - +222
+   * - ss_cold
+     - 6.18
+     - 0.127
+     - +301
+     - +313
+   * - ss_hot
+     - 8.38
+     - 0.206
+     - +196
+     - +199
+   * - ff_cold
+     - 10.16
+     - 0.166
+     - +240
+     - +246
+   * - ff_hot
+     - 13.83
+     - 0.273
+     - +137
+     - +132
+   * - ss_cold_low_r
+     - 9.20
+     - 0.152
+     - +297
+     - +307
+   * - ff_hot_low_vdd
+     - 13.83
+     - 0.281
+     - +86
+     - +81
+   * - fs_1v62_cold_res_high
+     - 7.06
+     - 0.154
+     - +85
+     - +99
+   * - fs_1v62_cold_res_low
+     - 10.79
+     - 0.187
+     - +82
+     - +94
+   * - fs_1v62_hot_res_high
+     - 9.43
+     - 0.243
+     - -19
+     - -14
+   * - fs_1v62_hot_res_low
+     - 14.55
+     - 0.301
+     - -21
+     - -20
+   * - fs_1v98_hot_res_high
+     - 9.43
+     - 0.237
+     - +31
+     - +36
+   * - fs_1v98_hot_res_low
+     - 14.55
+     - 0.292
+     - +29
+     - +30
+
+Every other crossing leaves at least 131 mV. At fs, 1.62 V and 85 C the pair
+is saturated but misses the 50 mV guard by up to 21 mV, because the fast PMOS
+lowers VSG2 to 0.65 to 0.71 V while the bias current raises VSD,sat. The
+function, gain_g8 and swing_g8 benches at that crossing decide the margin.
+Run with ``signoff sim benches/crossings.toml function gain_g8 swing_g8
+--corner fs_1v62_hot_res_low,fs_1v62_hot_res_high --samples 0``, they read
+0.86 % and 0.88 % (function), 0.57 % and 0.67 % (gain_g8) and 1.27 Vpp and
+1.31 Vpp (swing_g8), all within their rows.
 
 At the top of the input range (0.5 V) the pair and M5 fit below VDD with
 138 mV to spare at ss_cold. At the crossing of ss, 1.62 V and -40 C with low
-resistance, I_B rises to 9.23 uA and 89 mV is left. M5 runs at 1 uA/um at
+resistance, I_B rises to 9.20 uA and 90 mV is left. M5 runs at 1 uA/um at
 tt, so its VSD,sat is 0.116 V at ss_cold and 0.138 V at the crossing, inside
 the 0.15 V that the budget gives it there. An earlier cut ran M5 at 2.4 uA/um
 and missed this budget (0.175 V at ss_cold).
@@ -196,13 +298,18 @@ and missed this budget (0.175 V at ss_cold).
 The tap pole takes the capacitance at fb as half the Cgg of one pair device,
 because its source follows its gate in the closed loop, plus 20 fF for the
 sense gates and wiring. The 20 fF is an estimate, not a table figure. At
-ff_cold the pole is 222 MHz, 5.7 times the 39.3 MHz gain-2 crossover.
+ff_cold the pole is 222 MHz, 5.2 times the 43.1 MHz gain-2 crossover.
+
+The isolation gate (nfet_01v8_lvt 60/0.15 um and pfet_01v8_lvt 170/0.42 um)
+is listed but not evaluated, because the tables hold no triode sweep. The
+isolation and wakeup benches decide it.
 
 Exit status
 -----------
 
-The script exits with 1 when the tables are missing or garbled. Its summary
-prints every missed check under one of three headings.
+The script exits with 1 when the tables or the crossings file are missing,
+incomplete or garbled. Its summary prints every missed check under one of
+three headings.
 
 .. list-table::
    :header-rows: 1
@@ -214,19 +321,21 @@ prints every missed check under one of three headings.
      - both procedure cuts, kept as recorded cases
      - none
    * - missed in the hand calculation
-     - as-built budgets that a bench decides at every corner (p2/GBW and the
-       tap pole by loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8, the
-       DR3 margin and the output stage's saturation voltages by function)
+     - as-built budgets that a bench decides (p2/GBW and the tap pole by
+       loop_g1, the bw_g8 estimate by ac_g8, A0 by gain_g8, the output
+       stage's saturation voltages by function, and the pair's two drain
+       margins by function, gain_g8 and swing_g8, at the crossings through
+       ``make crossings``)
      - none
    * - FAIL as built
      - as-built headroom checks that no bench covers (the top of the range,
        and M5 VSD,sat at ss_cold and at the low-resistance crossing)
      - exit 2
 
-In the run above four checks are missed in the hand calculation, all at
-corners where a bench decides them. p2/GBW at ff_cold (2.09 against 2.2) is
-decided by loop_g1. The DR3 margin at ff_hot (-48 mV against 0), M6's
-VDS,sat at ff_hot (0.126 V against 0.12 V) and M7's VSD,sat at ff_hot
-(0.206 V against 0.2 V, with 0.63 V available at 1.98 V) are decided by the
-function bench, which runs gain 8 from out = 0.15 V to 1.35 V at every
-corner. No as-built check misses, so the script exits with 0.
+In the run above the checks missed in the hand calculation are p2/GBW at
+ff_cold (2.03 against 2.2, decided by loop_g1), A0 at tt, ss_hot and ff_hot
+(63.8, 62.9 and 59.6 dB, decided by gain_g8), M7's VSD,sat at ff_hot
+(0.205 V against 0.2 V, decided by function) and both drain margins at
+fs_1v62_hot_res_high and fs_1v62_hot_res_low (decided by the crossing
+benches above). No as-built check misses outside these, so the script exits
+with 0.

@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -112,6 +113,68 @@ def test_dr3_margin_with_body_effect():
     assert margin - flat == pytest.approx(0.2 * vsb, abs=1e-9)
 
 
+def test_shifted_drain_sits_one_drop_below_the_gate():
+    assert sizing.shifted_drain(0.55, 20e-6, 6.3e3) == pytest.approx(0.424, abs=1e-12)
+    assert sizing.shifted_drain(0.58, 20e-6, 7.4e3) == pytest.approx(0.432, abs=1e-12)
+
+
+def test_shifted_drain_rejects_garbled_shift():
+    for current, resistance in ((-20e-6, 6.3e3), (0.0, 6.3e3), (20e-6, 0.0), (20e-6, float("nan")),
+                                (float("inf"), 6.3e3)):
+        with pytest.raises(sizing.SizingError, match="positive current and resistance"):
+            sizing.shifted_drain(0.55, current, resistance)
+
+
+def test_pair_drain_margins_known_answer():
+    # x = 0.55 - 20 uA * 6.3 kOhm = 0.424 V, VSD2 = 0.01875 + 0.75 - 0.424 = 0.34475 V
+    # d1 = 0.58 - 20 uA * 7.4 kOhm = 0.432 V, VSD1 = 0.33675 V; both against 0.25 + 0.05 V
+    margins = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 7.4e3, 6.3e3)
+    assert margins["m2"] == pytest.approx(0.04475, abs=1e-9)
+    assert margins["m1"] == pytest.approx(0.03675, abs=1e-9)
+
+    # A shift of twice the drop, one of the wrong sign and none at all all read differently
+    assert sizing.drain_margin(0.01875, 0.75, 0.55 - 2 * 0.126, 0.25) == pytest.approx(0.17075, abs=1e-9)
+    assert sizing.drain_margin(0.01875, 0.75, 0.55 + 0.126, 0.25) == pytest.approx(-0.20725, abs=1e-9)
+    assert sizing.dr3_margin(0.01875, 0.75, 0.55, 0.25) == pytest.approx(-0.08125, abs=1e-9)
+    assert sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 7.4e3, 6.3e3,
+                                     guard=0.0)["m2"] == pytest.approx(0.09475, abs=1e-9)
+
+
+def test_pair_drain_margins_keep_each_gate_with_its_own_resistor():
+    # Swap the gate voltages, then the resistors; each margin must follow its own pair
+    swapped_gates = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.55, 0.58, 20e-6, 7.4e3, 6.3e3)
+    assert swapped_gates["m1"] == pytest.approx(0.06675, abs=1e-9)
+    assert swapped_gates["m2"] == pytest.approx(0.01475, abs=1e-9)
+    swapped_resistors = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 6.3e3, 7.4e3)
+    assert swapped_resistors["m1"] == pytest.approx(0.01475, abs=1e-9)
+    assert swapped_resistors["m2"] == pytest.approx(0.06675, abs=1e-9)
+
+
+def test_pair_drain_margin_without_pair_point_fails():
+    margins = sizing.pair_drain_margins(0.01875, float("nan"), float("nan"), 0.58, 0.55, 20e-6, 7.4e3, 6.3e3)
+    assert math.isnan(margins["m1"]) and math.isnan(margins["m2"])
+    assert not sizing.margin_ok(margins["m2"])
+    assert sizing.margin_ok(0.0) and not sizing.margin_ok(-1e-6)
+
+
+def test_worst_margin_in_both_orders():
+    assert sizing.worst_margin([("tt", 0.218), ("fs_85", -0.021)]) == ("fs_85", -0.021)
+    assert sizing.worst_margin([("fs_85", -0.021), ("tt", 0.218)]) == ("fs_85", -0.021)
+    assert sizing.worst_margin([("a", 0.03), ("b", 0.02), ("c", 0.05)]) == ("b", 0.02)
+
+
+def test_worst_margin_counts_a_missing_margin_as_worst():
+    for order in ([("tt", 0.2), ("fs_85", float("nan"))], [("fs_85", float("nan")), ("tt", 0.2)]):
+        name, value = sizing.worst_margin(order)
+        assert name == "fs_85" and math.isnan(value)
+    with pytest.raises(sizing.SizingError, match="no margins"):
+        sizing.worst_margin([])
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.worst_margin([("tt", 0.2), ("ff_hot", "many")])
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.worst_margin([("ff_hot", None)])
+
+
 def test_tap_resistance_of_gain2_tap():
     assert sizing.tap_resistance(6e3, 4, 4) == pytest.approx(12e3)
     assert sizing.tap_resistance(6e3, 2, 6) == pytest.approx(9e3)
@@ -177,7 +240,8 @@ VGS = np.round(np.arange(0, 1.8 + 1e-9, 0.01), 6)
 VDS = np.array([0.2, 0.5, 0.9])
 WIDTH = 10.0
 THERMAL = {27: 0.02585, -40: 0.02008, 85: 0.03144}
-VT_SHIFT = {"tt": 0.0, "ss": 0.05, "ff": -0.05}
+VT_SHIFT = {"tt": {"n": 0.0, "p": 0.0}, "ss": {"n": 0.05, "p": 0.05}, "ff": {"n": -0.05, "p": -0.05},
+            "fs": {"n": 0.03, "p": -0.12}, "sf": {"n": -0.03, "p": 0.12}}
 DEVICE_MODEL = {
     "nfet_01v8": (0.55, 300e-6), "pfet_01v8": (0.75, 80e-6),
     "nfet_01v8_lvt": (0.42, 300e-6), "pfet_01v8_lvt": (0.45, 90e-6),
@@ -208,7 +272,8 @@ GAMMA = 0.35
 PHI = 0.8
 VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.5])
 RESISTORS = [{"w_um": 1.0, "l_um": 5.0, "ohm": 2003.84}, {"w_um": 1.0, "l_um": 50.0, "ohm": 16621.07},
-             {"w_um": 3.0, "l_um": 5.0, "ohm": 677.36}, {"w_um": 3.0, "l_um": 50.0, "ohm": 5546.52}]
+             {"w_um": 3.0, "l_um": 5.0, "ohm": 677.36}, {"w_um": 3.0, "l_um": 50.0, "ohm": 5546.52},
+             {"w_um": 1.41, "l_um": 5.0, "ohm": 1429.43}, {"w_um": 1.41, "l_um": 60.0, "ohm": 14096.31}]
 
 
 def body_arrays(vt, kp, length, temp, vsb_values=VSB):
@@ -222,14 +287,16 @@ def body_arrays(vt, kp, length, temp, vsb_values=VSB):
 
 def corner_model(device, process, temp):
     vt, kp = DEVICE_MODEL[device]
-    return vt + VT_SHIFT[process] - 0.002 * (temp - 27), kp * (300 / (temp + 273)) ** 1.5
+    shift = VT_SHIFT[process][tables.DEVICES[device][0]]
+    return vt + shift - 0.002 * (temp - 27), kp * (300 / (temp + 273)) ** 1.5
 
 
-def write_tables(directory, skip=None):
+def write_tables(directory, skip=None, points=None):
+    points = points or tables.POINTS
     files = []
     for device in DEVICE_MODEL:
         for length in tables.DEVICES[device][1]:
-            for point, (process, temp) in tables.POINTS.items():
+            for point, (process, temp) in points.items():
                 name = tables.table_file(device, point, length)
                 if name == skip:
                     continue
@@ -238,7 +305,7 @@ def write_tables(directory, skip=None):
 
     # Add the body-effect tables of the pair
     body = []
-    for point, (process, temp) in tables.POINTS.items():
+    for point, (process, temp) in points.items():
         name = tables.body_file(tables.BODY_DEVICE, point, tables.BODY_LENGTH)
         if name == skip:
             continue
@@ -248,7 +315,7 @@ def write_tables(directory, skip=None):
     index = {
         "devices": {device: {"polarity": polarity, "lengths_um": list(lengths)}
                     for device, (polarity, lengths) in tables.DEVICES.items()},
-        "points": {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()},
+        "points": {name: {"process": p, "temp_c": t} for name, (p, t) in points.items()},
         "passives": {
             "res_high_po_rs_ohm_sq": {"nom": 325.0, "high": 370.0, "low": 277.0},
             "cap_mim_m3_1_ca_f_um2": {"nom": 2e-15, "high": 2.23e-15, "low": 1.78e-15},
@@ -330,18 +397,146 @@ def test_resistance_and_mim_from_tables(tmp_path):
     assert loaded.mim_capacitance(23.5, 23.5, "high") == pytest.approx(1.2573e-12, rel=1e-4)
 
 
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+
+def netlist_size(cell, name):
+    """Return the w and l of one instance line of a netlist in circuits/."""
+    for line in (CIRCUITS / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            return float(values["w"]), float(values["l"])
+    raise AssertionError(f"{name} is not in circuits/{cell}.spice")
+
+
+def instances_named(cell, prefix):
+    return [line.split()[0] for line in (CIRCUITS / f"{cell}.spice").read_text().splitlines()
+            if line.startswith(prefix)]
+
+
 def test_built_defaults_are_the_netlist_sizes():
     built = sizing.Built()
-    assert (built.pair_width, built.pair_length, built.core_width, built.core_units) == (32.0, 1.0, 8.0, 4)
-    assert (built.load_width, built.load_length, built.m6_width, built.m7_width) == (48.0, 2.0, 256.0, 320.0)
-    assert (built.tail_width, built.reference_width, built.rb_length, built.rz_length) == (80.0, 10.0, 40.0, 5.0)
-    assert (built.ladder_width, built.ladder_length, built.ladder_units, built.cc_side) == (3.0, 50.0, 8, 23.5)
+    assert netlist_size("pga_stage1", "xm1") == netlist_size("pga_stage1", "xm2") == (built.pair_width,
+                                                                                      built.pair_length)
+    assert netlist_size("pga_stage1", "xm3") == netlist_size("pga_stage1", "xm4") == (built.load_width,
+                                                                                      built.load_length)
+    assert netlist_size("pga_stage1", "xm5") == (built.tail_width, built.mirror_length)
+    assert netlist_size("pga_stage2", "xm6") == (built.m6_width, built.m6_length)
+    assert netlist_size("pga_stage2", "xm7") == (built.m7_width, built.mirror_length)
+    assert netlist_size("pga_stage2", "xrz") == (built.rz_width, built.rz_length)
+    assert netlist_size("pga_stage2", "xcc") == (built.cc_side, built.cc_side)
+    assert netlist_size("pga_stage2", "xc6") == (built.bypass_side, built.bypass_side)
+
+    # Both level shifts, each with its own resistor length
+    for cell, length in (("pga_stage1", built.shift1_length), ("pga_stage2", built.shift2_length)):
+        assert netlist_size(cell, "xmls") == (built.shift_source_width, built.mirror_length)
+        assert netlist_size(cell, "xmks") == (built.shift_sink_width, built.shift_sink_length)
+        assert netlist_size(cell, "xrls") == (built.shift_width, length)
+
+    # Bias, isolation gate and ladder
+    assert netlist_size("pga_bias", "xmp1") == netlist_size("pga_bias", "xmp2a") == (built.core_width,
+                                                                                     built.core_length)
+    assert len(instances_named("pga_bias", "xmp2")) == built.core_units
+    assert netlist_size("pga_bias", "xrb") == (built.rb_width, built.rb_length)
+    assert netlist_size("pga_bias", "xmn2") == (built.ng_diode_width, built.shift_sink_length)
+    assert netlist_size("pga_bias", "xmp3") == (built.reference_width, built.mirror_length)
+    assert netlist_size("pga_pdsw", "xmin") == (built.isolation_n_width, built.isolation_n_length)
+    assert netlist_size("pga_pdsw", "xmip") == (built.isolation_p_width, built.isolation_p_length)
+    assert netlist_size("pga_ladder", "xr1") == (built.ladder_width, built.ladder_length)
+    assert len(instances_named("pga_ladder", "xr")) == built.ladder_units
+
+    # Pin the redesign's values so that a reading slip cannot pass
+    assert (built.m6_width, built.m6_length, built.cc_side, built.bypass_side) == (384.0, 0.75, 22.4, 20.0)
+    assert (built.rb_width, built.rb_length, built.rz_width, built.rz_length) == (1.41, 57.0, 1.41, 9.0)
+    assert (built.shift_width, built.shift1_length, built.shift2_length) == (1.41, 31.0, 26.0)
+    assert (built.isolation_n_width, built.isolation_p_width, built.isolation_p_length) == (60.0, 170.0, 0.42)
     assert built.fb_extra == pytest.approx(20e-15)
+
+
+def test_level_shift_as_built_on_synthetic_tables(tmp_path):
+    write_tables(tmp_path)
+    loaded = sizing.Tables(tmp_path)
+    inputs = sizing.Inputs()
+    corner = sizing.CORNERS[0]
+    result = sizing.evaluate_built(loaded, inputs, sizing.Built(), corner)
+
+    # 20/10 of the reference and 8/4 of the ng diode, R3 and R6 from the 1.41 um measurements
+    assert result["i_shift"] == pytest.approx(2 * result["i_b"], rel=1e-12)
+    assert result["i_sink"] == pytest.approx(2 * result["i_b"], rel=1e-12)
+    factor = loaded.resistor_factor("nom", 27)
+    assert result["r3"] == pytest.approx((1429.43 + 26 / 55 * (14096.31 - 1429.43)) * factor, rel=1e-9)
+    assert result["r6"] == pytest.approx((1429.43 + 21 / 55 * (14096.31 - 1429.43)) * factor, rel=1e-9)
+    assert result["x"] == pytest.approx(result["vgs6"] - result["i_shift"] * result["r6"], abs=1e-12)
+    assert result["d1"] == pytest.approx(result["vgs3"] - result["i_shift"] * result["r3"], abs=1e-12)
+    assert result["m2_margin"] == pytest.approx(
+        inputs.input_low + result["vsg_low"] - result["x"] - result["vsdsat_low"] - 0.05, abs=1e-12)
+
+    # Ten um more of R6 lowers x and raises only M2's margin, by I_ls times the added resistance
+    longer = sizing.evaluate_built(loaded, inputs, sizing.Built(shift2_length=36.0), corner)
+    added = 10 / 55 * (14096.31 - 1429.43) * factor * result["i_shift"]
+    assert longer["m2_margin"] - result["m2_margin"] == pytest.approx(added, rel=1e-6)
+    assert longer["m1_margin"] == pytest.approx(result["m1_margin"], abs=1e-12)
+
+
+def test_crossings_are_placed_on_table_points(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "fs_hot"\nprocess = "fs"\nvdd = 1.62\ntemp = 85\nres = "low"\n'
+                    'cap = "low"\n\n[[corner]]\nname = "sf_cold"\nprocess = "sf"\nvdd = 1.98\ntemp = -40\n'
+                    'res = "high"\ncap = "high"\n')
+    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
+    corners = sizing.load_crossings(path, points)
+    assert corners == [sizing.Corner("fs_hot", "fs_85", 1.62, 85.0, "low", "low"),
+                       sizing.Corner("sf_cold", "sf_m40", 1.98, -40.0, "high", "high")]
+
+
+def test_every_crossing_of_the_project_has_a_table_point():
+    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
+    corners = sizing.load_crossings(sizing.CROSSINGS_FILE, points)
+    assert {corner.point for corner in corners} >= {"fs_85", "fs_m40", "sf_85", "sf_m40"}
+    assert "fs_1v62_hot_res_low" in [corner.name for corner in corners]
+
+
+def test_crossing_without_table_point_fails(tmp_path):
+    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()
+              if p not in ("fs", "sf")}
+    with pytest.raises(sizing.SizingError, match="no process point for the crossings sf_1v62_cold_res_high"):
+        sizing.load_crossings(sizing.CROSSINGS_FILE, points)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('[[corner]]\nname = "a"\nprocess = "fs"\ntemp = 85\nres = "low"\ncap = "low"\n', "KeyError"),
+    ('[[corner]]\nname = "a"\nprocess = "fs"\nvdd = 1.62\ntemp = 85\nres = "medium"\ncap = "low"\n',
+     "res 'medium'"),
+    ('[[corner]]\nname = "a"\nvdd = "low"\n', "KeyError|ValueError"),
+    ("[[corner\n", "TOMLDecodeError"),
+    ('name = "crossings"\n', "KeyError"),
+])
+def test_garbled_crossings_fail(tmp_path, text, reason):
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
+    with pytest.raises(sizing.SizingError, match=f"garbled.*({reason})"):
+        sizing.load_crossings(path, points)
+
+
+def test_missing_crossings_file_fails(tmp_path, capsys):
+    write_tables(tmp_path)
+    assert sizing.main(["--tables", str(tmp_path), "--crossings", str(tmp_path / "absent.toml")]) == 1
+    assert "crossings file not found" in capsys.readouterr().err
+
+
+def test_tables_without_skewed_points_fail(tmp_path, capsys):
+    write_tables(tmp_path, points={name: point for name, point in tables.POINTS.items()
+                                   if point[0] in ("tt", "ss", "ff")})
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "no process point for the crossings" in error and "fs_1v62_hot_res_low (fs at 85 C)" in error
 
 
 def test_full_run_on_synthetic_tables(tmp_path, capsys):
     write_tables(tmp_path)
-    code = sizing.main(["--tables", str(tmp_path)])
+    code = sizing.main(["--tables", str(tmp_path), "--verbose"])
     output = capsys.readouterr().out
     assert code in (0, 2)
     assert "not a circuit simulation" in output
@@ -358,12 +553,42 @@ def test_full_run_on_synthetic_tables(tmp_path, capsys):
     assert (code == 2) == ("FAIL as built" in output)
     assert output.strip().splitlines()[-1].startswith("sizing: ")
 
+    # Both drain margins at every corner and crossing
+    assert "VSD2 = Vin + VSG2 - (VGS6 - I_ls R6) and VSD1 = Vin + VSG1 - (VGS3 - I_ls R3)" in output
+    for name in ("ss_cold_low_r", "ff_hot_low_vdd", "sf_1v62_cold_res_high", "fs_1v98_hot_res_low"):
+        assert f"  {name} " in output
+
+
+def test_default_output_is_the_summary(tmp_path, capsys):
+    write_tables(tmp_path)
+    code = sizing.main(["--tables", str(tmp_path)])
+    summary = capsys.readouterr().out
+    sizing.main(["--tables", str(tmp_path), "--verbose"])
+    verbose = capsys.readouterr().out
+    lines = summary.strip().splitlines()
+    assert len(lines) < 70 < len(verbose.splitlines())
+    assert "As built at the five corners" not in summary and "Procedure first cut" not in summary
+    assert lines[-1] == verbose.strip().splitlines()[-1]
+
+    # Sizes, a verdict for every check and the bench that decides each miss
+    assert "M6 nfet_01v8_lvt 384/0.75" in summary and "R3 1.41 x 31, R6 1.41 x 26 um" in summary
+    assert "first cut I7 = 2 I5: FAIL (recorded failing case)" in summary
+    for name in (sizing.NAME_M2, sizing.NAME_M1, "p2/GBW >= 2.2", "A0 >= 64.0 dB", "tap pole >= 150 MHz"):
+        assert f"  {name}: " in summary
+    for line in lines:
+        if "missed in the hand calculation at" in line:
+            assert "decided on the circuit by " in line
+    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
+    count = len(sizing.load_crossings(sizing.CROSSINGS_FILE, points))
+    assert f"{count} crossings: least M2 " in summary
+    assert (code == 2) == ("FAIL as built" in summary)
+
 
 def test_built_option_changes_the_as_built_figures(tmp_path, capsys):
     write_tables(tmp_path)
-    sizing.main(["--tables", str(tmp_path)])
+    sizing.main(["--tables", str(tmp_path), "--verbose"])
     default = capsys.readouterr().out
-    sizing.main(["--tables", str(tmp_path), "--built-fb-extra", "200e-15"])
+    sizing.main(["--tables", str(tmp_path), "--verbose", "--built-fb-extra", "200e-15"])
     loaded = capsys.readouterr().out
     assert "Cgg(M1)/2 + 20 fF" in default
     assert "Cgg(M1)/2 + 200 fF" in loaded
@@ -472,19 +697,34 @@ def test_deck_holds_body_and_resistor_instances(tmp_path):
     assert "vbp5 bp5 0 1.5" in text
     assert "xb0 dp0 gp 0 bp0 sky130_fd_pr__pfet_01v8_lvt w=10.0 l=1.0" in text
     assert "xr3 nr3 0 0 sky130_fd_pr__res_high_po w=3.0 l=50.0" in text
-    assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 4 * 3 + 6 * 3
+    assert "xr5 nr5 0 0 sky130_fd_pr__res_high_po w=1.41 l=60.0" in text
+    assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 4 * 5 + 6 * 5
+    assert text.count(" sky130_fd_pr__nfet_01v8_lvt ") == 5 * 5
 
     # Only the tt deck carries the resistors
     tables.write_deck(deck, "kit.lib", "ss", [-40, 85], [tmp_path / "a.raw", tmp_path / "b.raw"])
     assert "res_high_po" not in deck.read_text()
 
+    # The skewed processes load their own sections of the kit
+    tables.write_deck(deck, "kit.lib", "fs", [-40, 85], [tmp_path / "a.raw", tmp_path / "b.raw"])
+    assert '.lib "kit.lib" fs' in deck.read_text()
+
+
+def test_skewed_points_are_tabled():
+    assert tables.point_name("fs", 85) == "fs_85" and tables.point_name("sf", -40) == "sf_m40"
+    assert sorted(tables.PROCESS_ORDER) == sorted({process for process, _ in tables.POINTS.values()})
+    with pytest.raises(tables.TableError, match="no table point for process fs at 27 C"):
+        tables.point_name("fs", 27)
+
 
 def test_resistances_from_currents():
     raw = {"vr0": np.array([-1 / 2000.0] * 3), "vr1": np.array([-1 / 16000.0] * 3),
-           "vr2": np.array([-1 / 700.0] * 3), "vr3": np.array([-1 / 5550.0] * 3)}
+           "vr2": np.array([-1 / 700.0] * 3), "vr3": np.array([-1 / 5550.0] * 3),
+           "vr4": np.array([-1 / 1430.0] * 3), "vr5": np.array([-1 / 14100.0] * 3)}
     entries = tables.resistances(raw)
-    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0)]
-    assert [e["ohm"] for e in entries] == pytest.approx([2000.0, 16000.0, 700.0, 5550.0])
+    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0),
+                                                         (1.41, 5.0), (1.41, 60.0)]
+    assert [e["ohm"] for e in entries] == pytest.approx([2000.0, 16000.0, 700.0, 5550.0, 1430.0, 14100.0])
     del raw["vr2"]
     with pytest.raises(tables.TableError, match="no current vr2"):
         tables.resistances(raw)
