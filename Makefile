@@ -75,3 +75,11 @@ plots:
 	  done; \
 	done
 	$(PYTHON) -m baogainstage.plots --data build/plots --out doc/plots
+
+# Draw pga_core from the kit's device generators into build/layout/pga_core.gds
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pga_core.gds
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null > build/layout/pga_core.log 2>&1; grep '^pga_core:' build/layout/pga_core.log
+	@test -s build/layout/pga_core.gds || { echo "layout: no GDS was written, see build/layout/pga_core.log" >&2; exit 1; }
