@@ -5,6 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/baogainstage.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8
@@ -28,14 +29,18 @@ sizing: tables
 	$(PYTHON) -m baogainstage.sizing --tables build/tables
 
 # Run one bench at one corner, for example make sim BENCH=step_g2 CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Run the whole sign-off of every configuration
+signoff: layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -45,7 +50,7 @@ pending:
 check: test sizing signoff pending
 
 # Run the shortest benches once at the crossings of the specification's ranges
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@set -o pipefail; for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -55,7 +60,7 @@ crossings:
 	done
 
 # Run the long fixed-seed mismatch run of gain_g8 at tt and at the worst crossing
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
 	@set -o pipefail; for corner in $(MISMATCH_CORNERS); do \
 	  echo "== gain_g8 at $$corner, $(MISMATCH_SAMPLES) samples"; \
@@ -65,7 +70,7 @@ mismatch:
 
 # Redraw the datasheet plots in doc/plots from fresh runs at the five corners
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-plots:
+plots: layout
 	@mkdir -p build/plots
 	@for bench in ac_g8 step_g2; do \
 	  case $$bench in ac_g8) data=ac.dat ;; step_g2) data=step.dat ;; esac; \

@@ -1,5 +1,4 @@
 * ac_g8 closed-loop bandwidth at gain 8
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * gain 8, input 0.1 V through the source resistance

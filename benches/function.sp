@@ -1,5 +1,4 @@
 * function whole amplifier through every gain code
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * codes in Gray order (00, 01, 11, 10) so that one bit moves at a time,

@@ -1,5 +1,4 @@
 * gain_g8 two-point gain and offset at gain 8
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * outputs 0.3 V and 1.2 V

@@ -1,5 +1,4 @@
 * isolation on-resistance of the output gate
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * gain 4, active, the amplifier sweeps out past 0.15 to 1.35 V

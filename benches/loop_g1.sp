@@ -1,5 +1,4 @@
 * loop_g1 loop gain with a Tian probe at every code
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * two copies, one for the voltage and one for the current injection, each with

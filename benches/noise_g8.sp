@@ -1,5 +1,4 @@
 * noise_g8 output noise over the closed-loop band at gain 8
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * noiseless source resistance

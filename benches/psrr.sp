@@ -1,5 +1,4 @@
 * psrr supply rejection at 0.1 Hz, one rail at a time
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * ref, source and load on the quiet ground 0

@@ -1,5 +1,4 @@
 * startup bias start after a fast and a slow supply ramp
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * two amplifiers, 0.1 us and 20 us ramps, pd low throughout

@@ -1,5 +1,4 @@
 * step_g2 output step 0.2 V to 0.7 V at gain 2
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * gain 2, input 0.1 V to 0.35 V and back with 1 ns edges

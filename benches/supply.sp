@@ -1,5 +1,4 @@
 * supply power-down and active current
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * ramp vdd with pd high, then release pd at 20 us

@@ -1,5 +1,4 @@
 * swing_g8 output range within 5 % gain error at gain 8
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 xdut vdd vss 0 inp out g1 g0 pd baogainstage

@@ -1,5 +1,4 @@
 * wakeup output settling after pd is released
-.include $ROOT/circuits/pga_core.spice
 .include $ROOT/circuits/baogainstage.spice
 
 * gain 8; each case records the final output in active operation, moves out to

@@ -11,7 +11,8 @@ xcore inp fbx vo out pdo pdob vdd vss pga_core
 xladder vo ref fbs sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss pga_ladder
 xctrl g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vdd vss pga_ctrl
 
-* estimated wire loads, removed once the core is drawn and extracted
+* estimated wire loads of the nets between the blocks; the drawn core's own
+* wiring comes with its extraction
 cw_fbs fbs vss 5f
 cw_fbx fbx vss 10f
 cw_vo vo vss 30f
@@ -19,10 +20,4 @@ cw_out out vss 20f
 cw_inp inp vss 10f
 cw_pdo pdo vss 10f
 cw_pdob pdob vss 10f
-cw_x xcore.x vss 10f
-cw_xg xcore.xstage2.xg vss 10f
-cw_mg xcore.xstage1.mg vss 5f
-cw_d1 xcore.xstage1.d1 vss 5f
-cw_tail xcore.xstage1.tail vss 8f
-cw_pb xcore.pb vss 20f
 .ends pga_top

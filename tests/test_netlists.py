@@ -81,10 +81,24 @@ def test_wire_loads_stay_outside_the_drawn_core():
 
 def test_configuration_lists_the_leaf_blocks():
     config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
+    drawn = {cell["name"]: cell for cell in config.get("cell", [])}
+    assert set(drawn) == {"pga_core"}
+    assert drawn["pga_core"]["layout"] == "build/layout/pga_core.gds"
+    below_core = {"pga_bias", "pga_stage1", "pga_stage2", "pga_pdsw"}
+    assert {Path(path).stem for path in drawn["pga_core"]["schematic"]} == {"pga_core"} | below_core
     leaves = {name for name, (_, body) in SUBCIRCUITS.items()
-              if not any(instance_model(line.split()) in SUBCIRCUITS
-                         for line in body if line.split()[0][0].lower() == "x")}
-    assert set(config["library"]["cells"]) == leaves
+              if name not in below_core
+              and not any(instance_model(line.split()) in set(SUBCIRCUITS) - below_core
+                          for line in body if line.split()[0][0].lower() == "x")}
+    assert set(config["library"]["cells"]) | set(drawn) == leaves
+
+
+def test_top_holds_no_wire_load_inside_the_core():
+    body = SUBCIRCUITS["pga_top"][1]
+    for line in body:
+        words = line.split()
+        if words[0].startswith("cw_"):
+            assert "." not in words[1], f"pga_top: {line}"
 
 
 def test_limits_hold_the_five_corners():
