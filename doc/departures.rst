@@ -3,8 +3,8 @@ Departures from the plan
 
 The circuit follows the plan's blocks, ports and technique. Where its sizes
 or connections differ, the reason is given beside the device in the netlist
-and in the note named here. Every figure comes from the sign-off run of the
-first-cut schematic.
+and in the note named here. Figures come from runs of this revision on the
+schematic unless a row names the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -23,26 +23,37 @@ first-cut schematic.
      - on vdd
      - the body effect gives the DR3 headroom at ff_hot that a level shift
        could not (*Input pair headroom at ff_hot*)
-   * - M3/M4 level shift
-     - where the tables ask for it
-     - not built
-     - replaced by the n-well on vdd
+   * - Level shift of the pair's drains
+     - between M3's drain and the mirror gates, where the tables ask for it
+     - at both drains: mg 0.15 V above d1 and xg 0.13 V above x at tt, 20 uA
+       through res_high_po with a matched source and sink on each side
+     - the pair fell into triode at fs and 85 C, where the n-well on vdd
+       alone was not enough (*Input pair in triode at fs and 85 C*)
    * - M6
      - near 12.5 S/A
-     - nfet_01v8_lvt 256/1 um, about 16 S/A at tt
-     - low gds at out = 0.15 V (*Output driver too short*)
+     - nfet_01v8_lvt 384/0.75 um, 0.83 uA/um at tt
+     - saturated at out = 0.15 V with the slow NMOS at 85 C (*Output driver
+       too short*, then *Output driver in triode at out = 0.15 V*)
    * - Cc and Rz
-     - 1.0 pF, zero on p2
-     - 1.1 pF, 2.0 kOhm
-     - phase margin at ff_cold (*Phase margin at ff_cold after the longer M6*)
+     - 1.0 pF on x, zero on p2
+     - 1.0 pF and 2.35 kOhm on M6's gate xg, with a 0.8 pF bypass of the
+       x-side shift
+     - keeps the shift resistor out of the Miller loop (*Phase margin at
+       ff_cold after the longer M6* for the first cut's 1.1 pF)
+   * - R_B and Rz width
+     - 1 um
+     - 1.41 um, a width that the layout generator draws
+     - the generator draws res_high_po at five widths only
    * - I5 and I7
      - 75 uA and 300 uA
      - 80 uA and 320 uA
      - whole multiples (8 and 32) of the 10 uA bias branch
    * - Isolation gate
      - <= 300 Ohm at ss_cold
-     - lvt 50/0.15 um and 100/0.35 um, 251 Ohm
-     - a first cut measured 314 Ohm (*Isolation gate resistance at ss_cold*)
+     - lvt 60/0.15 um and 170/0.42 um, 254 Ohm
+     - a first cut measured 314 Ohm (*Isolation gate resistance at ss_cold*),
+       and the 0.35 um PMOS leaked 11 mV off a held output at fs, 1.62 V,
+       85 C (*Isolation PMOS leakage at 1.62 V and 85 C*)
    * - Ladder unit
      - about 5 kOhm, about 3 um wide, >= 150 um2
      - 3 x 50 um, 5.55 kOhm at tt

@@ -5,12 +5,16 @@ Before any design work the plan of baogainstage was examined against the
 specification and the locked limits alone, by working failing cases through
 it with hand calculation. Each finding below was folded into the plan, and
 each has a bench, a project row or a planted fault in the sign-off
-configuration (``signoff/baogainstage.toml``). Cases 8 and 9 come from a
-second reading of the plan, also done by hand calculation.
+configurations (``signoff/baogainstage.toml`` and ``signoff/pga_core.toml``).
+Cases 8 and 9 come from a second reading of the plan, also done by hand
+calculation. C1 was found by simulating the first-cut schematic at the skewed
+process corners, and L1 to L6 by a reading of the layout, model and logic
+plan against the first-cut netlists, by hand calculation.
 
-The figures quoted are from the whole sign-off run of the first-cut
-schematic (``make check``) and from ``make crossings``, both on the
-schematic with estimated wire loads. Nothing here is extracted yet.
+Figures marked first cut are from the sign-off run of the first-cut schematic.
+The others are from this revision: on the extracted core from the
+``signoff sim`` runs of each bench at the five corners, and at the crossings
+from ``make crossings`` on the schematic (*Crossings of the ranges*).
 
 .. list-table::
    :header-rows: 1
@@ -30,35 +34,33 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        last entering 5 % of its final value, floored at 0, and a final
        current outside 5 to 20 uA gives the whole window. The start-up
        branch acts at power-up and at wake-up.
-     - startup at every corner (worst 0.16 us, ss_cold); post-processor
+     - startup at every corner (worst 0.33 us, ss_cold); post-processor
        tests for settled-before-ramp-end, settled-after and never-started;
        row kick (kick_ua <= 0.1 uA); fault ``no_startup`` fails
-       spec:startup (without its branch the core takes 11 us at tt and never
-       starts at ss_cold).
+       spec:startup (in the first cut, without its branch the core took
+       11 us at tt and never started at ss_cold).
    * - DR2
      - gm6 = 10 gm1 with I7 = 2 I5 puts M6 at 25 S/A, which no device
        reaches at 85 C, and its gate capacitance pulls p2 to about 2 GBW.
      - serious
-     - I7 = 4 I5 (320 uA). M6 was then lengthened to 1 um for gain at
-       out = 0.15 V, and Cc raised to 1.1 pF with Rz near 2.0 kOhm for phase
-       margin.
+     - I7 = 4 I5 (320 uA). M6 is 384/0.75 um for gain at out = 0.15 V, and
+       Cc is 1.0 pF with Rz at 2.35 kOhm on M6's gate.
      - sizing script prints both cuts (``make sizing``, recorded in
        *First cut of the op-amp*); loop_g1 and ac_g8 at every corner
-       (pm_g1 worst 63.7 deg at ff_cold, bw_g8 worst 4.90 MHz at ss_hot).
+       (pm_g1 worst 62.9 deg at ff_cold, bw_g8 worst 4.56 MHz at ss_hot).
+       The I7 = 2 I5 cut stays a recorded failing case.
    * - DR3
      - At ff_hot with the input at 18.75 mV, the lvt pair's drain headroom
        collapses because its threshold falls faster than the load's.
      - serious
      - The pair's n-well is tied to vdd instead of its common source. The
        body effect raises VSG by about 0.2 V at the bottom of the input range
-       and by little at the top, so the level shift of the plan was not
-       needed. Departure recorded in the pair's netlist and in *Input pair
-       headroom at ff_hot*.
-     - sizing script prints the margin (-48 mV against the 50 mV guard at
-       ff_hot, which the circuit overrules); function runs gain 8 from
-       out = 0.15 V to 1.35 V at every corner (worst 1.00 % at ff_hot);
-       gain_g8 at ff_hot 0.46 %; swing_g8 at every corner (worst
-       1.34 Vpp).
+       and by little at the top (*Input pair headroom at ff_hot*). The level
+       shift of C1 now adds 0.13 to 0.2 V at both drains.
+     - sizing script prints both margins (+137 mV and +132 mV over the
+       50 mV guard at ff_hot); function runs gain 8 from out = 0.15 V to
+       1.35 V at every corner (worst 0.83 % at ff_hot); gain_g8 at ff_hot
+       0.71 %; swing_g8 at every corner (worst 1.37 Vpp).
    * - DR4
      - Gain 2, not gain 1, is the least stable code, because of the pole of
        the tap resistance with the capacitance at fb.
@@ -66,7 +68,7 @@ schematic with estimated wire loads. Nothing here is extracted yet.
      - Ladder units of 5.55 kOhm (11.1 kOhm at the gain-2 tap), small sense
        gates, every code held to 55 deg.
      - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 63.7 deg, gain 1 at ff_cold; gain 2 at least 83.4 deg, so
+       (worst 62.9 deg, gain 1 at ff_cold; gain 2 at least 83.2 deg, so
        gain 1 is the least stable code here); step_g2 prints
        overshoot_pct.
    * - DR5
@@ -74,23 +76,24 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        ss_cold, where no bench looks.
      - moderate
      - Gate sized over the whole 0.15 to 1.35 V range at ss_cold
-       (W = 50 um and 100 um).
-     - isolation at every corner; project row ron_max (worst 251 Ohm at
-       ss_cold, after a first cut at 314 Ohm).
+       (60/0.15 um and 170/0.42 um).
+     - isolation through the whole amplifier at every corner; project row
+       ron_max (worst 261 Ohm at ss_cold, after a first cut at 314 Ohm).
    * - DR6
      - Nothing checked that out is high-impedance in power-down.
      - moderate
      - wakeup holds out at 1.0 V and at 1.35 V before each release.
-     - wakeup at every corner; project row hold_droop (worst 4.3 mV at
-       ff_hot); fault ``iso_pmos_on`` fails spec:hold_droop.
+     - wakeup at every corner; project row hold_droop (worst 4.6 mV at
+       ff_hot, and 8.8 mV at fs, 1.62 V, 85 C among the crossings); fault
+       ``iso_pmos_on`` fails spec:hold_droop.
    * - DR7
      - Noise was integrated far beyond the gain-8 band.
      - moderate
      - noise_g8 integrates from 1 Hz to the -3 dB frequency that the same
        deck measures first, with the method of ac_g8.
-     - noise_g8 prints band_mhz beside noise_uvrms at every corner. In the
-       sign-off run band_mhz equals ac_g8's bw_mhz to the printed digit at
-       all five corners (4.90 to 10.2 MHz).
+     - noise_g8 prints band_mhz beside noise_uvrms at every corner. band_mhz
+       equals ac_g8's bw_mhz to the printed digit at all five corners (4.56
+       to 9.27 MHz).
    * - 8
      - The wakeup row could pass an amplifier that never wakes, because it
        settled to the output's own value 5 us later.
@@ -98,7 +101,7 @@ schematic with estimated wire loads. Nothing here is extracted yet.
      - Each wake-up is entered from active operation, and out must settle to
        the value recorded in active operation at the same input. A wake-up
        that never reaches it reports its whole window.
-     - wakeup at every corner (worst 0.46 us at ss_cold); measurement tests
+     - wakeup at every corner (worst 0.56 us at ss_cold); measurement tests
        for a reference from an earlier level and for a never-reached
        reference.
    * - 9
@@ -106,8 +109,76 @@ schematic with estimated wire loads. Nothing here is extracted yet.
        the bias current; ss with low resistance raises every overdrive.
      - moderate
      - The shortest benches run at ss with low resistance, at ff and 1.62 V,
-       and at ff with high resistance. Every project row held, and every
-       binding row but function at ff, 1.62 V, 85 C (1.502 % against
-       1.5 %), which stands in the pending list with four recorded attempts.
+       at ff with high resistance, and at sf and fs (C1). In the first cut
+       function missed at ff, 1.62 V, 85 C (1.502 %); with the redesign
+       every binding and project row holds at every crossing (function
+       0.81 % there).
      - ``make crossings``, recorded in *Crossings of the ranges*; the sizing
        script prints the headroom at the low-resistance crossing.
+   * - C1
+     - At fs, 85 C, res and cap low, 1.62 V, with the input at 18.75 mV, M2's
+       VSD was 0.16 V against a VSD,sat of 0.32 V, and gain_error_g8 and
+       function read 3.28 % and 4.82 % (first cut).
+     - serious
+     - Both of the pair's drains sit one resistor drop below the gates they
+       feed (mg for M3 and M4, xg for M6), with a 20 uA source and sink on
+       each side. Cc and Rz moved to xg, a 0.8 pF MIM bypasses the x-side
+       resistor, and M6 became 384/0.75 um. *Input pair in triode at fs and
+       85 C* and *Output driver in triode at out = 0.15 V* record the steps.
+     - ``make crossings`` with sf and fs at both supply and temperature
+       ends, passives both ways: every row holds at all 21 crossings
+       (gain_error_g8 worst 0.67 %, function 0.88 %, both at fs, 1.62 V,
+       85 C). The sizing script prints both drain margins at every corner
+       and crossing. The 50 mV guard is missed by 9 to 21 mV at fs, 1.62 V,
+       85 C, where the benches above decide.
+   * - L1
+     - With the core drawn, the planted faults no_startup and iso_pmos_on
+       patched schematics that were no longer simulated.
+     - serious
+     - Each patches the layout script and the schematic line together and
+       rebuilds the layout, so that LVS still matches and the extraction
+       carries the slip.
+     - faults check of ``signoff run signoff/baogainstage.toml`` in CI.
+   * - L2
+     - A level shift between M3's drain and the mirror gates alone cannot
+       mend C1, because M2's drain sits at M6's gate voltage.
+     - serious
+     - The shift acts at x as well, through xg, and the sizing script
+       budgets VSD2 with VGS6 - I R6 and VSD1 with VGS3 - I R3.
+     - ``make sizing``; ``make crossings``.
+   * - L3
+     - The extracted core has no device probes, and under a layout fault only
+       labelled nets can be probed.
+     - moderate
+     - rs and st are labelled in the top cell. The startup bench reads the
+       core current from R_B's terminals with a replica for R_B's value and
+       bounds the start-up branch by a replica driven from V(st). The
+       isolation bench measures the gate through the whole amplifier.
+     - startup and isolation on the extracted core at every corner; the
+       replica figures agree with the old device probes on the schematic
+       within 0.12 % (start_us) and 0.07 % (ron_max at ss_cold).
+   * - L4
+     - Magic draws res_high_po only at a few widths, so R_B and Rz at 1 um
+       would be drawn 41 % off.
+     - moderate
+     - R_B is 1.41 x 57 um and Rz 1.41 x 9 um, within 0.3 % and 1 % of the
+       first-cut values. Every schematic row was run again.
+     - lvs of ``signoff run signoff/pga_core.toml``; the five corners on the
+       schematic and the crossings.
+   * - L5
+     - ABBA rows with shared diffusion end on a drain, and mp1 cannot share
+       the K devices' well.
+     - moderate
+     - The pair and the mirror are drawn as AABB over BBAA, ending on the
+       common source. mp1 has its own n-well on vdd between the two K
+       devices' wells on rs. R_B's dummy strips are tied to vss.
+     - lvs of ``signoff run signoff/pga_core.toml``.
+   * - L6
+     - The flow would buffer the ports and size the pd drivers for no load,
+       while the core puts about 0.42 pF on pdo.
+     - moderate
+     - Not built yet: the control logic and its flow come with the
+       SystemVerilog of pga_ctrl, with set_load on pdo and pdob and the
+       drivers kept.
+     - none yet; logic_bench, flow_violations and flow_slack stand in
+       ``signoff/pending``.
