@@ -68,7 +68,9 @@ mismatch: layout
 	    --out build/mismatch/$$corner 2>&1 | tee build/mismatch/gain_g8.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-# Redraw the datasheet plots in doc/plots from fresh runs at the five corners
+# Redraw the datasheet plots in doc/plots from fresh runs at the five corners,
+# and the layout plot through the klayout module of $PYTHON_EXE
+PYTHON_EXE ?= python3
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 plots: layout
 	@mkdir -p build/plots
@@ -80,6 +82,7 @@ plots: layout
 	  done; \
 	done
 	$(PYTHON) -m baogainstage.plots --data build/plots --out doc/plots
+	$(PYTHON_EXE) layout/plot.py
 
 # Draw pga_core from the kit's device generators into build/layout/pga_core.gds
 .PHONY: layout
