@@ -138,7 +138,11 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - Each patches the layout script and the schematic line together and
        rebuilds the layout, so that LVS still matches and the extraction
        carries the slip.
-     - faults check of ``signoff run signoff/baogainstage.toml`` in CI.
+     - faults check of ``signoff run signoff/baogainstage.toml`` in CI:
+       no_startup fails spec:startup (29.9 us at ss_cold) and iso_pmos_on
+       fails spec:hold_droop at four of the five corners (15.0 mV at
+       ss_hot, 9.70 mV at ff_cold). The layout fault rz_short, Rz drawn
+       7.5 um long, is caught by the LVS of ``signoff/pga_core.toml``.
    * - L2
      - A level shift between M3's drain and the mirror gates alone cannot
        mend C1, because M2's drain sits at M6's gate voltage.
