@@ -8,7 +8,7 @@ CONFIG := signoff/baogainstage.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
-CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8
+CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8 model
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | grep -v '^crossings$$')
 MISMATCH_SAMPLES := 200
 MISMATCH_CORNERS := tt fs_1v62_hot_res_high
@@ -36,7 +36,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off of every configuration
-signoff: layout
+signoff: layout ctrl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -44,20 +44,25 @@ signoff: layout
 
 pending:
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open rows)"; fi
 
 # The project's test command: unit tests, then the whole sign-off
 check: test sizing signoff pending
 
-# Run the shortest benches once at the crossings of the specification's ranges
+# Run the shortest benches once at the crossings of the specification's ranges,
+# CROSSING_JOBS crossings at a time; every bench runs, and a miss fails the
+# target once all have run
+CROSSING_JOBS ?= 4
 crossings: layout
 	@mkdir -p build/crossings
-	@set -o pipefail; for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
-	  done; \
-	done
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_CORNERS))
+
+crossing-%:
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $* --out build/crossings/$*.$$bench \
+	    > build/crossings/$$bench.$*.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.$*.log | sed "s/^/$*: /"; \
+	done; exit $$status
 
 # Run the long fixed-seed mismatch run of gain_g8 at tt and at the worst crossing
 mismatch: layout
@@ -68,21 +73,61 @@ mismatch: layout
 	    --out build/mismatch/$$corner 2>&1 | tee build/mismatch/gain_g8.$$corner.log | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-# Redraw the datasheet plots in doc/plots from fresh runs at the five corners,
-# and the layout plot through the klayout module of $PYTHON_EXE
+# Redraw the datasheet plots in doc/plots from fresh runs, and the layout plot
+# through the klayout module of $PYTHON_EXE. The corner benches run at the five
+# corners, the plot-only benches of benches/plots.toml at tt.
 PYTHON_EXE ?= python3
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOT_CORNER_LIST := $(shell echo $(PLOT_CORNERS) | tr ' ' ,)
+PLOT_CORNER_RUNS := ac_g8:ac step_g2:step wakeup:wakeup
+PLOT_TT_BENCHES := ac_gains psrr_sweep noise_density
 plots: layout
-	@mkdir -p build/plots
-	@for bench in ac_g8 step_g2; do \
-	  case $$bench in ac_g8) data=ac.dat ;; step_g2) data=step.dat ;; esac; \
+	@rm -rf build/plots && mkdir -p build/plots
+	@set -o pipefail; \
+	benches="$(foreach run,$(PLOT_CORNER_RUNS),$(firstword $(subst :, ,$(run))))"; \
+	echo "== $$benches at $(PLOT_CORNER_LIST)"; \
+	signoff sim $(CONFIG) $$benches --corner $(PLOT_CORNER_LIST) --out build/plots/corners 2>&1 \
+	  | tee build/plots/corners.log | grep -v '^Not a sign-off' || exit 1; \
+	for run in $(PLOT_CORNER_RUNS); do \
+	  bench=$${run%%:*} data=$${run#*:}; \
 	  for corner in $(PLOT_CORNERS); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner > build/plots/$$bench.$$corner.log 2>&1 || exit 1; \
-	    cp build/signoff/baogainstage.sim.$$bench/spec/$$bench/$$corner/$$data build/plots/$$bench.$$corner.dat || exit 1; \
+	    cp build/plots/corners/spec/$$bench/$$corner/$$data.dat build/plots/$$bench.$$corner.dat || exit 1; \
 	  done; \
+	done
+	@set -o pipefail; \
+	echo "== $(PLOT_TT_BENCHES) at tt"; \
+	signoff sim benches/plots.toml $(PLOT_TT_BENCHES) --corner tt --out build/plots/tt 2>&1 \
+	  | tee build/plots/tt.log | grep -v '^Not a sign-off' || exit 1; \
+	for bench in $(PLOT_TT_BENCHES); do \
+	  cp build/plots/tt/spec/$$bench/tt/$$bench.dat build/plots/$$bench.tt.dat || exit 1; \
+	done
+	@set -o pipefail; \
+	echo "== model at tt"; \
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model 2>&1 \
+	  | tee build/plots/model.log | grep -v '^Not a sign-off' || exit 1; \
+	for kind in transistors model; do \
+	  cp build/plots/model/spec/model/tt/$$kind.step.dat build/plots/step_$$kind.tt.dat || exit 1; \
 	done
 	$(PYTHON) -m baogainstage.plots --data build/plots --out doc/plots
 	$(PYTHON_EXE) layout/plot.py
+
+# Route pga_ctrl through the stock flow, type its netlist out into build/flow
+# and run the logic benches on the routed gates; the sign-off compares
+# circuits/pga_ctrl.spice with the typed-out file
+.PHONY: ctrl
+ctrl:
+	flow/run.sh build/flow
+	$(PYTHON) flow/write_spice.py build/flow build/flow/pga_ctrl.spice
+	@set -o pipefail; $(PYTHON) -m baogainstage.logic --out build/flow/logic \
+	  --netlist build/flow/results/sky130hd/pga_ctrl/base/6_final.v | tee build/flow/logic.txt
+	@grep -qx 'failures = 0' build/flow/logic.txt || { echo "ctrl: the routed netlist fails the logic benches" >&2; exit 1; }
+
+# Compile the Verilog-A model for your own ngspice runs (pre_osdi); the model
+# bench compiles its own copy in its run folder
+.PHONY: model
+model:
+	@mkdir -p build/model
+	openvaf model/baogainstage.va -o build/model/baogainstage.osdi
 
 # Draw pga_core from the kit's device generators into build/layout/pga_core.gds
 .PHONY: layout

@@ -19,6 +19,7 @@ COLUMNS = (
     ("startup", "kick_ua", "kick (uA)", "{:.1e}"),
     ("isolation", "ron_max_ohm", "ron_max (Ohm)", "{:.0f}"),
     ("swing_g8", "swing_vpp", "swing_g8 (Vpp)", "{:.2f}"),
+    ("model", "bw_error_pct", "model bw_error (%)", "{:.1f}"),
 )
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?=,|$)")

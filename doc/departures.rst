@@ -58,3 +58,25 @@ schematic unless a row names the first cut.
      - about 5 kOhm, about 3 um wide, >= 150 um2
      - 3 x 50 um, 5.55 kOhm at tt
      - the area sets the unit's matching; the tap pole stays above 150 MHz
+   * - pd drivers
+     - kept with dont_touch so that the flow sizes them for the load
+     - inv_4 on pdob and inv_8 on pdo, chosen in the RTL and kept; no port
+       buffers
+     - the flow cannot resize a dont_touch cell, so the sizes are chosen
+       against the slow Liberty's limits (0.36 pF and 0.66 pF), and with
+       port buffering off no buffer adds leakage
+   * - pdo edge
+     - driver straight to the core
+     - a 1.41 x 21 um res_high_po (about 5 kOhm) between the driver and the
+       core's pdo pin, in the top level
+     - the inv_8 edge stepped a held output by 76 mV (*Hold pedestal with
+       the routed drivers*)
+   * - Model bench cells
+     - pga_core and pga_ladder
+     - pga_core, pga_ladder and pga_ctrl
+     - the bench runs the ac_g8, step_g2 and gain_g8 decks on the whole top,
+       which holds the logic
+   * - Model slew
+     - I5 from the slew and Cc
+     - I5 from the steepest slope of a large step at gain 1 and Cc
+     - the gain-2 step is not slew-limited (*Slew fit of the model*)

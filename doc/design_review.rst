@@ -137,12 +137,15 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - serious
      - Each patches the layout script and the schematic line together and
        rebuilds the layout, so that LVS still matches and the extraction
-       carries the slip.
+       carries the slip. The fault that moves a model figure is aimed at the
+       ladder, which stays a schematic.
      - faults check of ``signoff run signoff/baogainstage.toml`` in CI:
        no_startup fails spec:startup (29.9 us at ss_cold) and iso_pmos_on
        fails spec:hold_droop at four of the five corners (15.0 mV at
-       ss_hot, 9.70 mV at ff_cold). The layout fault rz_short, Rz drawn
-       7.5 um long, is caught by the LVS of ``signoff/pga_core.toml``.
+       ss_hot, 9.70 mV at ff_cold). ladder_unit_short, one ladder unit
+       40 um long, moves the fitted beta8 to 0.128 and fails the model's
+       gain error at gain 8 (2.9 % at tt). The layout fault rz_short, Rz
+       drawn 7.5 um long, is caught by the LVS of ``signoff/pga_core.toml``.
    * - L2
      - A level shift between M3's drain and the mirror gates alone cannot
        mend C1, because M2's drain sits at M6's gate voltage.
@@ -157,10 +160,13 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - rs and st are labelled in the top cell. The startup bench reads the
        core current from R_B's terminals with a replica for R_B's value and
        bounds the start-up branch by a replica driven from V(st). The
-       isolation bench measures the gate through the whole amplifier.
+       isolation bench measures the gate through the whole amplifier. The
+       model bench takes I5 from the slew of a large step and Cc, which it
+       reads from the extraction's MIM capacitor on vo.
      - startup and isolation on the extracted core at every corner; the
        replica figures agree with the old device probes on the schematic
-       within 0.12 % (start_us) and 0.07 % (ron_max at ss_cold).
+       within 0.12 % (start_us) and 0.07 % (ron_max at ss_cold). The model
+       bench on the extracted core at every corner.
    * - L4
      - Magic draws res_high_po only at a few widths, so R_B and Rz at 1 um
        would be drawn 41 % off.
@@ -181,8 +187,14 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - The flow would buffer the ports and size the pd drivers for no load,
        while the core puts about 0.42 pF on pdo.
      - moderate
-     - Not built yet: the control logic and its flow come with the
-       SystemVerilog of pga_ctrl, with set_load on pdo and pdob and the
-       drivers kept.
-     - none yet; logic_bench, flow_violations and flow_slack stand in
-       ``signoff/pending``.
+     - The SDC loads pdo with 0.42 pF and pdob with 0.1 pF, the pd drivers
+       (inv_8 and inv_4) are instantiated in the RTL and kept with
+       dont_touch, and port buffering is off, so no port buffer adds
+       leakage. flow/write_spice.py types the routed netlist out as
+       circuits/pga_ctrl.spice. The faster pdo edge of the inv_8 raised the
+       hold pedestal, which a 5 kOhm res_high_po in the top level mends
+       (see the design failures).
+     - flow bench (0 violations, worst slack 4.04 ns over both corners);
+       rebuilt check of circuits/pga_ctrl.spice; pd_current at ff_hot on the
+       routed gates (39.5 nA); the logic testbenches on the routed gates in
+       ``make ctrl``.

@@ -51,7 +51,8 @@ def test_blocks_hold_only_kit_devices_and_own_blocks(name):
     print(f"checking {name}")
     for line in SUBCIRCUITS[name][1]:
         words = line.split()
-        if words[0][0].lower() == "c" and name == "pga_top":
+        # wire loads: estimated between the blocks, routed in the logic
+        if words[0][0].lower() == "c" and name in ("pga_top", "pga_ctrl"):
             assert words[0].startswith("cw_"), f"{name}: {line}"
             continue
         assert words[0][0].lower() == "x", f"{name} holds a non-kit element: {line}"
@@ -110,9 +111,13 @@ def test_limits_hold_the_five_corners():
     assert {corners[name]["res"] for name in ("ff_cold", "ff_hot")} == {"low"}
 
 
-def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
+def deck_benches():
     config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
-    for bench in config["bench"]:
+    return [bench for bench in config["bench"] if "deck" in bench]
+
+
+def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
+    for bench in deck_benches():
         deck = (ROOT / bench["deck"]).read_text()
         print(f"checking {bench['name']}")
         assert re.search(r"(?m)^set num_threads=1$", deck), bench["name"]
@@ -123,8 +128,7 @@ def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
 
 def test_benches_read_no_device_probes():
     # the extracted core keeps its labelled nets but renames every device
-    config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
-    for bench in config["bench"]:
+    for bench in deck_benches():
         print(f"checking {bench['name']}")
         deck = (ROOT / bench["deck"]).read_text()
         assert not re.search(r"@m\.", deck, re.IGNORECASE), bench["name"]

@@ -1,0 +1,41 @@
+* noise_density output noise density at gain 8
+.include $ROOT/circuits/baogainstage.spice
+
+* noiseless source resistance
+xdut vdd vss 0 inp out g1 g0 pd baogainstage
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vg1 g1 0 {vdd}
+vg0 g0 0 {vdd}
+vpd pd 0 0
+vsrc src 0 dc 0.1 ac 1
+rsrc src inp 1k noisy=0
+cload out 0 2p
+
+.control
+set num_threads=1
+
+* keep each device's share, 20 points a decade so that 1 kHz and 1 MHz are points 60 and 120
+noise v(out) vsrc dec 20 1 1g 1
+setplot noise1
+let density = onoise_spectrum
+let density_1khz_nv = density[60]*1e9
+let density_1mhz_nv = density[120]*1e9
+echo "density_1khz_nv = $&density_1khz_nv"
+echo "density_1mhz_nv = $&density_1mhz_nv"
+
+* sum the ladder units at 1 MHz to show that the poly resistors make noise
+let ladder_square = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let body = onoise_r.xdut.xtop.xladder.xr{$unit}.rbody
+  let head = onoise_r.xdut.xtop.xladder.xr{$unit}.rhead
+  let ladder_square = ladder_square + body[120]^2 + head[120]^2
+end
+let ladder_1mhz_nv = sqrt(ladder_square)*1e9
+echo "ladder_1mhz_nv = $&ladder_1mhz_nv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat density
+.endc
+.end

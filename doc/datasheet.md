@@ -1,0 +1,244 @@
+# baogainstage datasheet
+
+baogainstage is a hard-macro programmable-gain amplifier for the SAR ADC
+input path of a microcontroller, on SKY130 1.8 V devices. It amplifies an
+input of 0 to 0.5 V by 1, 2, 4 or 8 into the ADC's 2 pF sampling capacitor,
+untrimmed, over a supply of 1.62 to 1.98 V and -40 to 85 C. In power-down it
+draws about 40 nA and leaves its output high-impedance, and it settles within
+0.6 us of waking.
+
+## Block diagram
+
+```
+ inp ──►│+ pga_core ────────────── vo ──[isolation gate]── out ──► ADC (2 pF)
+        │  constant-gm bias, two-stage Miller op-amp,  │
+ fb  ──►│- Cc + Rz, power-down clamps                   ▼
+  ▲                                  pga_ladder: vo ─R─R─R─R─┬─R─R─┬─R─┬─R─ ref
+  │   sense gates (no DC current)                   tap1 = vo  tap2  tap4  tap8
+  └──────────── one of tap1, tap2, tap4, tap8 ◄── sel[3:0] ◄── pga_ctrl ◄── g1 g0 pd
+```
+
+The op-amp is a two-stage Miller amplifier with a PMOS input pair, biased by
+a constant-gm beta multiplier, so its gain-bandwidth product follows
+1/(R_B Cc) across corners. The feedback ladder of eight equal res_high_po
+units runs from the op-amp output vo to ref with no switch in series. A
+transmission gate connects the selected tap to the inverting input, which
+draws no DC current, so the switch resistance never enters the gain. The pin
+out is joined to vo by an isolation gate outside the loop. pga_ctrl decodes
+the gain code, forces every select low in power-down and drives the
+power-down clamps.
+
+| Block | Contents | View in the amplifier's runs |
+|---|---|---|
+| pga_core | bias, both op-amp stages, Cc and Rz, power-down clamps, isolation gate | C-only extraction of the drawn layout (6930 um2, 105 x 66 um) |
+| pga_ladder | eight 3 x 50 um res_high_po units, four sense gates | schematic, with junction areas |
+| pga_ctrl | decoder and power-down drivers, 10 sky130_fd_sc_hd cells | the routed netlist of the OpenROAD flow with its extracted wire loads |
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and logic supply |
+| vss | supply | 0 V | ground and substrate |
+| ref | input | 0 V | ladder return and signal reference, tie to the ADC's quiet ground |
+| inp | input | 0 to 0.5 V | signal input |
+| out | output | 0.15 to 1.35 V | amplified output, high-impedance when pd = 1 |
+| g1, g0 | input | logic | gain code 00, 01, 10, 11 for gains 1, 2, 4, 8 (static) |
+| pd | input | logic | 1 = power-down (static) |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Load on out | 2 pF (the ADC's sampling capacitor) |
+| Source impedance of inp | 1 kOhm, as in every characterisation run |
+| Gain code and pd | static while a conversion is sampled |
+
+## Using the amplifier
+
+Set g1 and g0 for the gain and hold them while the ADC samples. The output
+is the input times the gain, referred to ref, so tie ref to the same quiet
+ground as the ADC. Change the code only between conversions and allow the
+settling time below after a change.
+
+With pd = 1 the bias, both stages and the ladder current are off, the
+isolation gate opens, and out keeps the charge that the ADC left on it. The
+isolation gate's own charge moves out as it opens, by +25 mV from 0.99 V and
+-8 mV from 1.33 V at ff, 1.62 V, 85 C with low resistance (the one crossing
+where this step was measured), and the held value then droops by
+at most 4.5 mV in a microsecond at the sign-off corners and 5.2 mV at the
+crossings. Note that the held value is not kept through wake-up. When pd falls, the isolation gate closes at
+once, while the bias is still starting and the ladder holds vo at ref, so
+out first drops toward ref for 0.1 to 0.3 us and then slews to its final
+value. The wake-up time in the table counts from pd's 50 % point to within
+1 % of the final value, and includes this dip.
+
+![Wake-up at gain 8](plots/wakeup.png)
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows are below, with
+the least, typical (tt) and greatest figure over the five sign-off corners,
+the corner of the worst figure, and its source. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the
+slow corners and low at the fast ones.
+
+The figures come from `signoff run signoff/baogainstage.toml` and
+`signoff run signoff/pga_core.toml` in `make check` on the revision that
+carries this table, and the table was written from their reports by
+`python3 doc/datasheet_table.py`. Source "extracted" means the whole
+amplifier as transistors with pga_core from its extracted layout, pga_ladder
+from its schematic and pga_ctrl from its routed netlist. Sign-off labels
+these rows "on the schematic" because the ladder is a schematic. The
+mismatch row lists its 30 fixed-seed samples at tt, and offset_sigma is the
+sigma of the same 30 samples. Rows marked stretch or reported gate nothing.
+
+<!-- rows: generated by doc/datasheet_table.py, do not edit -->
+| Row | Limit | Min | Typ | Max | Worst at | Source |
+|---|---|---|---|---|---|---|
+| Closed-loop -3 dB bandwidth at gain 8 into 2 pF (bw_g8) | at least 4 MHz | 4.56 | 6.35 | 9.26 | ss_hot | extracted |
+| Settling of a 0.2 V to 0.7 V output step at gain 2 to 1 mV (settle_g2) | at most 150 ns | 28.8 | 31.6 | 45.8 | ss_cold | extracted |
+| Phase margin at gain 1 into 2 pF, input at 0.3 V (pm_g1) | at least 55 deg | 62.9 | 69.5 | 73.9 | ff_cold | extracted |
+| Output within 1 % of final value after PD is deasserted (wakeup) | at most 1.5 us | 0.304 | 0.389 | 0.564 | ss_cold | extracted |
+| Supply current in power-down (pd_current) | at most 200 nA | 39.5 | 39.5 | 39.5 | ff_hot | extracted |
+| Supply current when active (active_current) | at most 1.2 mA | 0.43 | 0.43 | 0.43 | tt | extracted |
+| Gain error at gain 8 (gain_error_g8) | at most 1.5 % | 0.47 | 0.496 | 0.715 | ff_hot | extracted |
+| Gain error at gain 8, fixed-seed mismatch samples (gain_error_g8_mismatch) | at most 1.5 % | 0.141 |  | 0.789 | tt sample 22 | extracted |
+| Worst gain error over codes 1, 2, 4 and 8, whole circuit with its logic (function_tt) | at most 1.5 % | 0.531 | 0.531 | 0.531 | tt | extracted |
+| Worst gain error over codes 1, 2, 4 and 8, whole circuit with its logic (function) | at most 1.5 % | 0.492 | 0.531 | 0.829 | ff_hot | extracted |
+| Bias start-up after a fast and a slow supply ramp (startup) | at most 1.5 us | 0.122 | 0.19 | 0.329 | ss_cold | extracted |
+| Model against transistors, closed-loop bandwidth at gain 8 (model_bw_g8) | at most 15 % | 5.74 | 6.09 | 6.25 | ff_cold | model against extracted |
+| Self-checking and reset failures of the control logic (logic_bench) | at most 0 | 0 | 0 | 0 | every input | RTL (Icarus) |
+| Routing and DRC violations of the control logic (flow_violations) | at most 0 | 0 | 0 | 0 | whole block | routed layout (OpenROAD) |
+| Worst slack at the slow and fast corners with a 5 % derate (flow_slack) | at least 0 ns | 4.04 | 4.04 | 4.04 | slow and fast Liberty | routed layout (OpenROAD) |
+| PSRR at 0.1 Hz, the smaller of VDD and VSS injection (psrr) | at least 60 dB, stretch | 65.3 | 81 | 81 | ff_hot | extracted |
+| Output swing at gain 8 within 5 % error (swing_g8) | at least 1.2 Vpp, stretch | 1.37 | 1.58 | 1.78 | ss_hot | extracted |
+| Open-loop DC gain (reported) (dc_gain) | reported | 58.3 | 62.8 | 63.4 |  | extracted |
+| Input offset sigma (reported) (offset_sigma) | reported | 4.12 | 4.12 | 4.12 |  | extracted |
+| Output noise at gain 8 over the closed-loop band, from .noise (reported) (noise_g8) | reported | 392 | 473 | 530 |  | extracted |
+| Slew rate, the smaller of rise and fall (reported) (slew) | reported | 21.2 | 31 | 43.6 |  | extracted |
+| Area of the drawn core (reported) (core_area) | reported | 6930 | 6930 | 6930 |  | drawn layout |
+| Phase margin, the worst of gains 1, 2, 4 and 8 (pm_min) | at least 55 deg | 62.9 | 69.5 | 73.9 | ff_cold | extracted |
+| Change of the held output in the 1 us before pd falls (hold_droop) | at most 10 mV | 0.0723 | 0.58 | 4.46 | ff_hot | extracted |
+| Start-up branch current once the core runs (kick) | at most 0.1 uA | 1.6e-06 | 1.9e-06 | 5.8e-06 | ff_hot | extracted |
+| Isolation gate on-resistance from 0.15 to 1.35 V (ron_max) | at most 300 Ohm | 33 | 57.7 | 261 | ss_cold | extracted |
+| Gain error at gain 8 of the model fitted at the corner (model_gain_error_g8) | at most 1.5 % | 0.472 | 0.508 | 0.816 | ff_hot | model |
+| Phase margin of pga_core as a unity-gain follower into 2 pF, input 0.3 V through 1 kOhm, extracted (core_pm) | at least 55 deg | 65.5 | 72.6 | 77.6 | ff_cold | extracted core alone |
+<!-- end of rows -->
+
+![Closed-loop response at all four gains](plots/ac_gains.png)
+
+![Closed-loop response at gain 8 over the corners](plots/ac_g8.png)
+
+![Output step at gain 2 over the corners](plots/step_g2.png)
+
+![PSRR against frequency](plots/psrr.png)
+
+![Output noise density at gain 8](plots/noise_g8.png)
+
+The -3 dB frequencies at tt are 43.6, 42.2, 14.6 and 6.35 MHz at gains 1,
+2, 4 and 8. PSRR falls from 81 dB (vdd) and 86 dB (vss) at 0.1 Hz to 59 dB
+and 35 dB at 1 MHz. The noise density at gain 8 is 1.67 uV/sqrt(Hz) at 1 kHz
+and 197 nV/sqrt(Hz) at 1 MHz, where flicker noise has given way to the
+pair's and the ladder's thermal noise. These readings come from `make plots`
+on the revision that carries this datasheet. ngspice's .noise gives the
+noise of the linearised circuit, so the noise row is an estimate.
+
+## Behavioural model
+
+model/baogainstage.va is a Verilog-A model with the amplifier's pins. It
+holds a transconductance that saturates at I5 into a node of capacitance Cc,
+an output resistance that sets A0, a second pole, output limits, the
+ladder's feedback factor from g1 and g0, and an output that opens in
+power-down. The model bench fits its parameters at each corner from runs of
+the extracted core and the ladder, then runs the ac_g8 deck on the model and
+on the transistors. doc/model.rst gives the equations and the fit. The
+fitted figures below come from the model bench in `make check`.
+
+<!-- model: generated by doc/datasheet_table.py, do not edit -->
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| A0 (dB) | 63.9 | 64.2 | 62.9 | 64.5 | 59.8 |
+| GBW (MHz) | 45.6 | 35.9 | 33.2 | 65.3 | 54.4 |
+| p2 (MHz) | 141 | 117 | 142 | 140 | 160 |
+| Cc (pF) | 1.017 | 1.144 | 1.144 | 0.898 | 0.898 |
+| large-step slew (V/us) | 46.0 | 27.2 | 36.5 | 56.2 | 55.1 |
+| I5 (uA) | 46.8 | 31.1 | 41.7 | 50.4 | 49.4 |
+| Vos (mV) | -0.54 | -0.22 | -0.64 | -0.41 | -1.53 |
+| vlo (V) | 0.003 | 0.001 | 0.004 | 0.002 | 0.007 |
+| vhi (V) | 1.787 | 1.607 | 1.608 | 1.966 | 1.965 |
+| beta8 | 0.12500 | 0.12500 | 0.12500 | 0.12500 | 0.12500 |
+| bw_g8, transistors (MHz) | 6.35 | 4.96 | 4.56 | 9.26 | 7.60 |
+| bw_g8, model (MHz) | 5.96 | 4.68 | 4.29 | 8.68 | 7.14 |
+| bw_error (%) | 6.09 | 5.74 | 5.90 | 6.25 | 6.09 |
+| step_g2 slew, transistors (V/us) | 31.0 | 21.2 | 22.4 | 43.6 | 30.7 |
+| step_g2 slew, model (V/us) | 25.5 | 17.4 | 19.5 | 33.4 | 30.3 |
+| settle_g2, transistors (ns) | 31.6 | 45.8 | 39.3 | 28.8 | 30.4 |
+| settle_g2, model (ns) | 39.4 | 53.3 | 56.4 | 25.3 | 32.7 |
+| gain error at gain 8, model (%) | 0.51 | 0.49 | 0.57 | 0.47 | 0.82 |
+<!-- end of model -->
+
+The model's bandwidth at gain 8 is about 6 % below the transistors' at every
+corner, within the specification's 15 %. Its slew limit is taken from a
+large step at gain 1, and its tanh steers more softly than the input pair,
+so on the gain-2 step it slews and settles more slowly than the transistors.
+Take settling times from the transistor rows, not from the model.
+
+![Gain-2 step of the transistors and the model at tt](plots/step_model.png)
+
+## Control logic
+
+rtl/pga_ctrl.sv is synthesisable SystemVerilog. Two Icarus testbenches in
+tests/rtl check it: one compares every code of g1, g0 and pd with equations
+written in the bench, and one holds pd high with g1 and g0 at 0, 1, x and z
+and fails on any unknown output. The stock OpenROAD flow routes it on
+sky130hd (`flow/run.sh`) with a virtual clock, 2 ns input and output delays,
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 5 %
+derate and the core's gate loads on pdo (0.42 pF) and pdob (0.1 pF). The two
+power-down drivers (inv_4 and inv_8) are instantiated in the RTL and kept,
+and port buffering is off, so the drivers that the flow timed are the ones
+that drive the core. `make ctrl` types the routed netlist out into SPICE with
+flow/write_spice.py and runs both testbenches on the routed gates. The
+figures below come from the flow bench in `make check`.
+
+<!-- flow: generated by doc/datasheet_table.py, do not edit -->
+| Figure | Value |
+|---|---|
+| routed DRC violations | 0 |
+| antenna violations | 0 |
+| unrouted nets | 0 |
+| setup slack, slow corner (ns) | 4.82 |
+| hold slack, slow corner (ns) | 4.14 |
+| setup slack, fast corner (ns) | 5.46 |
+| hold slack, fast corner (ns) | 4.04 |
+<!-- end of flow -->
+
+## Crossings and mismatch
+
+The five sign-off corners are not the worst case for every row, so the
+shortest benches also run at 21 crossings of the ranges with `make
+crossings`: the skewed processes sf and fs at both supply and temperature
+ends with the passives both high and both low, the passives against the
+transistors at ss and ff, and fast and hot at the low supply. *Crossings of
+the ranges* in doc/ gives the table and the run that made it. `make
+mismatch` runs 200 fixed-seed samples of gain_g8 at tt and at fs, 1.62 V,
+85 C with high resistance, and the same document gives their figures.
+
+## Layout
+
+![pga_core layout](plots/pga_core_layout.png)
+
+pga_core is drawn by layout/pga_core.tcl from the kit's device generators.
+It is clean in Magic and KLayout DRC, matches its schematic in netgen LVS,
+and its C-only extraction is what the amplifier's runs simulate. The input
+pair and the mirror are common-centroid (AABB over BBAA) with shorted
+dummies, the bias core devices sit in their own n-well, and R_B lies between
+dummy strips.
+
+## Open items
+
+signoff/pending lists every row that is not met yet. It is empty at this
+revision: both configurations end SIGNOFF PASS.
