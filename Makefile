@@ -105,9 +105,7 @@ plots: layout
 	echo "== model at tt"; \
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model 2>&1 \
 	  | tee build/plots/model.log | grep -v '^Not a sign-off' || exit 1; \
-	for kind in transistors model; do \
-	  cp build/plots/model/spec/model/tt/$$kind.step.dat build/plots/step_$$kind.tt.dat || exit 1; \
-	done
+	cp build/plots/model/spec/model/tt/model.step.dat build/plots/step_model.tt.dat
 	$(PYTHON) -m baogainstage.plots --data build/plots --out doc/plots
 	$(PYTHON_EXE) layout/plot.py
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import measure_gain, measure_step
+from .measure import measure_gain, measure_step, time_column
 from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,8 @@ TOP_INCLUDE = ".include $ROOT/circuits/baogainstage.spice"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)|failed|doanalyses|no convergence|singular",
                              re.IGNORECASE)
-CODES = {"beta1": (0, 0), "beta2": (0, 1), "beta4": (1, 0), "beta8": (1, 1)}
+# tap ratios of codes 00 to 11, selected by sel0 to sel3
+CODES = ("beta1", "beta2", "beta4", "beta8")
 ASYMPTOTE_TOLERANCE = 0.02
 SLEW_GRID_S = 0.1e-9
 SLEW_SPAN_S = 1e-9
@@ -287,9 +288,7 @@ def fit_open_loop(path):
 def peak_slew(path):
     """The smaller of the steepest rise and the steepest fall of out, in V/us."""
     waveform = read_wrdata(path)
-    time = waveform.scale
-    if waveform.scale_name.lower() != "time" or time.size < 3 or time[-1] <= time[0]:
-        raise ModelError(f"{path}: a transient over time is needed")
+    time = time_column(waveform)
     inp, out = waveform.column("inp"), waveform.column("out")
 
     # differentiate over a fixed span on a uniform grid
@@ -361,7 +360,7 @@ def in_folder(folder, name, stem):
 
 # bench
 
-def fit(folder, osdi):
+def fit(folder):
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
 
     # take the block figures at this corner
@@ -451,7 +450,7 @@ def main(argv=None):
 
     try:
         osdi = compile_model(folder)
-        parameters, figures = fit(folder, osdi)
+        parameters, figures = fit(folder)
         figures.update(compare(folder, osdi, parameters))
         for name, value in figures.items():
             if not math.isfinite(value):

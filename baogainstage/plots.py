@@ -74,7 +74,7 @@ def plot_step(pyplot, folder):
 
 
 def plot_model_step(pyplot, folder):
-    traces = [(load(folder, "step_transistors", "tt", "time"), "transistors", "-"),
+    traces = [(load(folder, "step_g2", "tt", "time"), "transistors", "-"),
               (load(folder, "step_model", "tt", "time"), "model", "--")]
     return step_edges(pyplot, traces, "Step at gain 2, transistors (extracted core) and model, tt")
 

@@ -105,7 +105,7 @@ def main():
         sys.exit("usage: write_spice.py WORKDIR OUTPUT")
     results = Path(sys.argv[1]) / "results/sky130hd/pga_ctrl/base"
     output = Path(sys.argv[2])
-    for name in ("6_final.v", "6_final.def"):
+    for name in ("6_final.v", "6_final.def", "6_final.spef"):
         if not (results / name).is_file():
             fail(f"{results / name} is missing")
     if not os.environ.get("PDK_ROOT"):
@@ -161,16 +161,15 @@ def main():
         lines.append(f"x{node(name)} {' '.join(terminals)} {master}")
 
     # Lump the routed wire capacitance of every net to vss
-    spef = results / "6_final.spef"
     caps = []
-    if spef.is_file():
-        for net, farads in sorted(read_spef(spef).items(), key=lambda item: node(item[0])):
-            key = net.replace("\\", "")
-            if key not in nodes:
-                fail(f"6_final.spef net {net} is not in 6_final.v")
-            if farads > 0:
-                caps.append(f"cw_{nodes[key]} {nodes[key]} vss {farads * 1e15:.3f}f")
-        print(f"write_spice: {len(caps)} wire loads from 6_final.spef", file=sys.stderr)
+    for net, farads in sorted(read_spef(results / "6_final.spef").items(),
+                              key=lambda item: node(item[0])):
+        key = net.replace("\\", "")
+        if key not in nodes:
+            fail(f"6_final.spef net {net} is not in 6_final.v")
+        if farads > 0:
+            caps.append(f"cw_{nodes[key]} {nodes[key]} vss {farads * 1e15:.3f}f")
+    print(f"write_spice: {len(caps)} wire loads from 6_final.spef", file=sys.stderr)
 
     header = [
         "* pga_ctrl gain decoder and power-down drivers, routed",

@@ -27,9 +27,8 @@ def write_corner_files(folder):
         inp = np.where((time > 200e-9) & (time < 800e-9), 0.35, 0.1)
         write_table(folder / f"step_g2.{corner}.dat", ["time", "v(inp)", "v(out)"],
                     [time, inp, 2 * inp])
-    for kind in ("transistors", "model"):
-        write_table(folder / f"step_{kind}.tt.dat", ["time", "v(inp)", "v(out)"],
-                    [time, inp, 2 * inp])
+    write_table(folder / "step_model.tt.dat", ["time", "v(inp)", "v(out)"],
+                [time, inp, 2 * inp])
 
 
 def write_wakeup_files(folder, falls=(9e-6, 21e-6)):
