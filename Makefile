@@ -127,10 +127,15 @@ model:
 	@mkdir -p build/model
 	openvaf model/baogainstage.va -o build/model/baogainstage.osdi
 
-# Draw pga_core from the kit's device generators into build/layout/pga_core.gds
-.PHONY: layout
-layout:
+# Draw the leaf cells from the kit's device generators into build/layout, one
+# Magic run a cell
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := pga_core
+.PHONY: layout $(addprefix layout-,$(LAYOUT_CELLS))
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+
+$(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
 	@mkdir -p build/layout
-	@rm -f build/layout/pga_core.gds
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl < /dev/null > build/layout/pga_core.log 2>&1; grep '^pga_core:' build/layout/pga_core.log
-	@test -s build/layout/pga_core.gds || { echo "layout: no GDS was written, see build/layout/pga_core.log" >&2; exit 1; }
+	@rm -f build/layout/$*.gds
+	@$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; grep '^$*:' build/layout/$*.log
+	@test -s build/layout/$*.gds || { echo "layout: no GDS was written, see build/layout/$*.log" >&2; exit 1; }
