@@ -115,7 +115,7 @@ plots: layout
 .PHONY: ctrl
 ctrl:
 	flow/run.sh build/flow
-	$(PYTHON) flow/write_spice.py build/flow build/flow/pga_ctrl.spice
+	$(PYTHON) flow/write_spice.py build/flow build/flow
 	@set -o pipefail; $(PYTHON) -m baogainstage.logic --out build/flow/logic \
 	  --netlist build/flow/results/sky130hd/pga_ctrl/base/6_final.v | tee build/flow/logic.txt
 	@grep -qx 'failures = 0' build/flow/logic.txt || { echo "ctrl: the routed netlist fails the logic benches" >&2; exit 1; }

@@ -16,7 +16,7 @@ from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "baogainstage.va"
-TOP_INCLUDE = ".include $ROOT/circuits/baogainstage.spice"
+TOP_INCLUDE = ".include $ROOT/circuits/pga_top.spice"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)|failed|doanalyses|no convergence|singular",
                              re.IGNORECASE)
@@ -101,7 +101,7 @@ def bench_body(bench):
 # block runs
 
 OPEN_LOOP = """
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * gain 8, loop closed at DC through lbreak and open above a millihertz
 xdut vdd vss 0 inp out vdd vdd 0 fbs fbx pga_top
@@ -129,7 +129,7 @@ wrdata open_loop.dat gain_re gain_im
 """
 
 LIMITS = """
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * output levels with the input pair driven to either side
 xdut vdd vss 0 inp out vdd vdd 0 fbs fbx pga_top
@@ -172,10 +172,10 @@ set num_threads=1
 """
 
 SLEW = """
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * gain 1, input 0.15 V to 0.5 V and back, which steers the whole tail
-xdut vdd vss 0 inp out 0 0 0 baogainstage
+xdut vdd vss 0 inp out 0 0 0 fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vsrc src 0 pulse(0.15 0.5 100n 1n 1n 399n 1u)
@@ -337,9 +337,12 @@ def model_deck(folder, name, body, osdi, parameters):
     vdd = corner_vdd()
     wrapper = ("* top replaced by the model\n"
                + model_card(parameters)
-               + ".subckt baogainstage vdd vss ref inp out g1 g0 pd\n"
+               + ".subckt pga_top vdd vss ref inp out g1 g0 pd fbs fbx\n"
                + "nmodel vdd vss ref inp out g1 g0 pd pga_model\n"
-               + ".ends baogainstage\n")
+               + "* the model's ladder is inside it, so hold the open feedback ports\n"
+               + "rfbs fbs ref 1g\n"
+               + "rfbx fbx ref 1g\n"
+               + ".ends pga_top\n")
     (folder / "model_top.spice").write_text(wrapper)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} on the model\n.control\npre_osdi {osdi}\n.endc\n"

@@ -1,10 +1,10 @@
 * function whole amplifier through every gain code
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * codes in Gray order (00, 01, 11, 10) so that one bit moves at a time,
 * two input levels each, 1.5 us a level; gain 8 spans the whole output range
 * (0.15 V to 1.35 V) so that its low level checks the pair's headroom
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vpd pd 0 0

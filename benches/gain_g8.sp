@@ -1,8 +1,8 @@
 * gain_g8 two-point gain and offset at gain 8
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * outputs 0.3 V and 1.2 V
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}

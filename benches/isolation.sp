@@ -1,10 +1,10 @@
 * isolation on-resistance of the output gate
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * gain 4, active, the amplifier sweeps out past 0.15 to 1.35 V
 * the 5 uA sink puts about 1.3 mV across the gate at ss_cold, close to the
 * small-signal resistance, and moves the output stage's 320 uA by under 2 %
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}
@@ -17,12 +17,12 @@ itest out 0 5u
 
 .control
 set num_threads=1
-save v(out) v(xdut.xtop.vo)
+save v(out) v(xdut.vo)
 dc vsrc 0.03 0.345 1m
 
 * find the input span that puts out at 0.15 and 1.35 V
 let test_current = @itest[dc]
-let ron = (v(xdut.xtop.vo) - v(out))/test_current
+let ron = (v(xdut.vo) - v(out))/test_current
 let src_low = -1
 let src_high = -1
 meas dc src_low when v(out)=0.15 rise=1

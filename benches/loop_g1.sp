@@ -1,5 +1,5 @@
 * loop_g1 loop gain with a Tian probe at every code
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * two copies, one for the voltage and one for the current injection, each with
 * its probe between the sense output fbs and the op-amp input fbx

@@ -1,8 +1,8 @@
 * noise_g8 output noise over the closed-loop band at gain 8
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * noiseless source resistance
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}

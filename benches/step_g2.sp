@@ -1,8 +1,8 @@
 * step_g2 output step 0.2 V to 0.7 V at gain 2
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * gain 2, input 0.1 V to 0.35 V and back with 1 ns edges
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 0

@@ -1,8 +1,8 @@
 * supply power-down and active current
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * ramp vdd with pd high, then release pd at 20 us
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvss vss 0 0
 vg1 g1 0 pwl(0 0 1u {vdd})

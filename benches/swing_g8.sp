@@ -1,7 +1,7 @@
 * swing_g8 output range within 5 % gain error at gain 8
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}

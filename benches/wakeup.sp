@@ -1,11 +1,11 @@
 * wakeup output settling after pd is released
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * gain 8; each case records the final output in active operation, moves out to
 * the held level, enters power-down from active operation, changes the input
 * while out is held by its 2 pF, and releases pd
 * rising case: hold 1.0 V, final 1.2 V; falling case: hold 1.35 V, final 0.15 V
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}

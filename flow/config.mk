@@ -27,3 +27,6 @@ export DONT_BUFFER_PORTS = 1
 
 # Lift the dont_touch of the kept drivers while their supply pins are connected
 export POST_PDN_TCL = $(FLOW_DIR)/connect_kept.tcl
+
+# Fix the pins where the macro's top wires meet them
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl

@@ -473,13 +473,31 @@ rect m1 95.9 0.995 96.16 6.775
 stub 96.03 6.545 37.8
 via1 96.03 37.8
 
+# Slow the pdo edge through its series resistor
+step "pdo resistor and top pins"
+place xrpdo sky130_fd_pr__res_high_po_1p41 0 35.3 24.0 l 21 viagb 100
+via12 35.3 35.495
+vwire m3 35.3 35.495 38.6
+via2 35.3 38.6
+via12 35.3 12.505
+rect m3 35.0 12.205 35.6 12.805
+
+# Bring pdob, fb, inp and vo up to met3 for the top wires
+via2 26.0 37.8
+rect m3 25.7 37.5 26.3 38.1
+via2 51.5 61.6
+vwire m3 51.5 61.6 64.85
+via2 47.0 62.4
+vwire m3 47.0 62.4 64.85
+vwire m3 93.2 57.9 64.85
+
 # Label the ports, rs and st
 pin inp m2 51.5 62.4 1
 pin fb m2 51.5 61.6 2
 pin vo m3 93.2 30.0 3
 pin out m3 104.5 30.0 4
-pin pdo m2 50.0 38.6 5
-pin pdob m2 50.0 37.8 6
+pin pdo m3 35.3 12.505 5
+pin pdob m3 26.0 37.8 6
 pin vdd m1 56.0 64.2 7
 pin vss m1 56.0 -0.2 8
 pin rs m2 7.4 30.0

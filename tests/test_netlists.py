@@ -52,7 +52,7 @@ def test_blocks_hold_only_kit_devices_and_own_blocks(name):
     for line in SUBCIRCUITS[name][1]:
         words = line.split()
         # wire loads: estimated between the blocks, routed in the logic
-        if words[0][0].lower() == "c" and name in ("pga_top", "pga_ctrl"):
+        if words[0][0].lower() == "c" and name in ("pga_top", "pga_ctrl_wires"):
             assert words[0].startswith("cw_"), f"{name}: {line}"
             continue
         assert words[0][0].lower() == "x", f"{name} holds a non-kit element: {line}"
@@ -74,10 +74,32 @@ def test_every_mos_has_junctions_and_no_multiplier(name):
             assert not missing, f"{name}: {words[0]} lacks {sorted(missing)}"
 
 
-def test_wire_loads_stay_outside_the_drawn_core():
-    drawn = {"pga_core", "pga_bias", "pga_stage1", "pga_stage2", "pga_pdsw"}
-    for name in drawn:
+def below(name):
+    """A subcircuit and every project subcircuit under it."""
+    found = {name}
+    for line in SUBCIRCUITS[name][1]:
+        words = line.split()
+        if words[0][0].lower() == "x" and instance_model(words) in SUBCIRCUITS:
+            found |= below(instance_model(words))
+    return found
+
+
+def test_cells_compared_with_a_layout_hold_no_wire_load():
+    # LVS refuses ideal elements, so the macro and every block under it hold devices only
+    compared = below("baogainstage")
+    assert compared >= {"pga_core", "pga_bias", "pga_ladder", "pga_ctrl"}
+    assert not compared & {"pga_top", "pga_ctrl_wires"}
+    for name in sorted(compared):
+        print(f"checking {name}")
         assert all(line.split()[0][0].lower() == "x" for line in SUBCIRCUITS[name][1]), name
+
+
+def test_simulated_top_matches_the_macro():
+    # pga_top is baogainstage with its feedback split and wire loads added
+    def blocks(name):
+        return sorted(instance_model(line.split()) for line in SUBCIRCUITS[name][1]
+                      if line.split()[0][0].lower() == "x")
+    assert blocks("pga_top") == sorted(blocks("baogainstage") + ["pga_ctrl_wires"])
 
 
 def test_configuration_lists_the_leaf_blocks():
@@ -121,7 +143,7 @@ def test_benches_drive_the_whole_amplifier_through_the_source_resistance():
         deck = (ROOT / bench["deck"]).read_text()
         print(f"checking {bench['name']}")
         assert re.search(r"(?m)^set num_threads=1$", deck), bench["name"]
-        assert re.search(r"(?m)^\.include \$ROOT/circuits/baogainstage\.spice$", deck), bench["name"]
+        assert re.search(r"(?m)^\.include \$ROOT/circuits/pga_top\.spice$", deck), bench["name"]
         assert re.search(r"(?m)^r\w* +\w+ +inp\w* +1k\b", deck), bench["name"]
         assert re.search(r"(?m)^c\w* +out\w* +0 +2p$", deck), bench["name"]
 

@@ -1,8 +1,8 @@
 * ac_gains closed-loop response at every gain code
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * input 0.1 V through the source resistance, code set by alter below
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 0

@@ -1,8 +1,8 @@
 * noise_density output noise density at gain 8
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * noiseless source resistance
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vg1 g1 0 {vdd}
@@ -27,8 +27,8 @@ echo "density_1mhz_nv = $&density_1mhz_nv"
 * sum the ladder units at 1 MHz to show that the poly resistors make noise
 let ladder_square = 0
 foreach unit 1 2 3 4 5 6 7 8
-  let body = onoise_r.xdut.xtop.xladder.xr{$unit}.rbody
-  let head = onoise_r.xdut.xtop.xladder.xr{$unit}.rhead
+  let body = onoise_r.xdut.xladder.xr{$unit}.rbody
+  let head = onoise_r.xdut.xladder.xr{$unit}.rhead
   let ladder_square = ladder_square + body[120]^2 + head[120]^2
 end
 let ladder_1mhz_nv = sqrt(ladder_square)*1e9

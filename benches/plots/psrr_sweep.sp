@@ -1,8 +1,8 @@
 * psrr_sweep supply rejection against frequency, one rail at a time
-.include $ROOT/circuits/baogainstage.spice
+.include $ROOT/circuits/pga_top.spice
 
 * ref, source and load on the quiet ground 0, logic inputs on vss
-xdut vdd vss 0 inp out g1 g0 pd baogainstage
+xdut vdd vss 0 inp out g1 g0 pd fb fb pga_top
 vvdd vdd 0 dc {vdd} ac 0
 vvss vss 0 dc 0 ac 0
 vg1 g1 vss {vdd}

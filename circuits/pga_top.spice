@@ -1,0 +1,20 @@
+* pga_top amplifier with wire loads
+
+* The sense output (fbs) and the op-amp input (fbx) are separate ports so that
+* the loop testbench can place its probe between them; the other benches join
+* them. The wiring of the drawn core and ladder comes with their extractions.
+.subckt pga_top vdd vss ref inp out g1 g0 pd fbs fbx
+xcore inp fbx vo out pdo pdob vdd vss pga_core
+xladder vo ref fbs sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss pga_ladder
+xctrl g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vdd vss pga_ctrl
+xctrl_wires g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vss pga_ctrl_wires
+
+* top wiring between the blocks, estimated
+cw_fbs fbs vss 5f
+cw_fbx fbx vss 10f
+cw_vo vo vss 30f
+cw_out out vss 20f
+cw_inp inp vss 10f
+cw_pdo pdo vss 10f
+cw_pdob pdob vss 10f
+.ends pga_top
