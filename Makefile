@@ -36,7 +36,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off of every configuration
-signoff: layout ctrl
+signoff: macro
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -130,7 +130,7 @@ model:
 # Draw the leaf cells from the kit's device generators into build/layout, one
 # Magic run a cell
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pga_core
+LAYOUT_CELLS := pga_core pga_ladder
 .PHONY: layout $(addprefix layout-,$(LAYOUT_CELLS))
 layout: $(addprefix layout-,$(LAYOUT_CELLS))
 
@@ -139,3 +139,11 @@ $(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
 	@rm -f build/layout/$*.gds
 	@$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; grep '^$*:' build/layout/$*.log
 	@test -s build/layout/$*.gds || { echo "layout: no GDS was written, see build/layout/$*.log" >&2; exit 1; }
+
+# Draw the whole macro from the leaf cells and the routed control block, and
+# write its abstract beside it
+.PHONY: macro
+macro: layout ctrl
+	@rm -f build/layout/baogainstage.gds build/layout/baogainstage.lef
+	@$(MAGIC) layout/baogainstage.tcl < /dev/null > build/layout/baogainstage.log 2>&1; grep '^baogainstage:' build/layout/baogainstage.log
+	@test -f build/layout/baogainstage.gds && test -f build/layout/baogainstage.lef

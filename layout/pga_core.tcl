@@ -1,66 +1,19 @@
 # pga_core layout
 
+set cell_name pga_core
+source layout/draw.tcl
 drc off
 load pga_core
 box 0 0 0 0
 
-# Drawing helpers, sizes in um
-proc step {text} { puts "pga_core: $text" }
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 # Gate stub on m1 from a bar to a track
 proc stub {x y1 y2} {
     rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
+
 # Source stripe up or down to the ring strip
 proc up {x top} { rect m1 [expr {$x - 0.115}] [expr {$top - 0.03}] [expr {$x + 0.115}] [expr {$top + 0.4}] }
 proc down {x bottom} { rect m1 [expr {$x - 0.115}] 0.6 [expr {$x + 0.115}] [expr {$bottom + 0.03}] }
-
-# Place a generated device by its centre
-proc place {name type orient x y args} {
-    magic::gencell sky130::$type $name {*}$args
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-    select clear
-}
-proc pin {name layer x y {index 0}} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$y - 0.15}]] [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$y + 0.15}]]
-    label $name c $layer
-    if {$index > 0} { port make $index }
-}
 
 # PMOS hang from the vdd rail with their gate contacts at the bottom, and NMOS stand
 # on the vss rail with them at the top, so that sources reach the ring strip directly.

@@ -105,8 +105,10 @@ def test_simulated_top_matches_the_macro():
 def test_configuration_lists_the_leaf_blocks():
     config = tomllib.loads((ROOT / "signoff" / "baogainstage.toml").read_text())
     drawn = {cell["name"]: cell for cell in config.get("cell", [])}
-    assert set(drawn) == {"pga_core"}
+    assert set(drawn) == {"pga_core", "pga_ladder"}
     assert drawn["pga_core"]["layout"] == "build/layout/pga_core.gds"
+    assert drawn["pga_ladder"]["layout"] == "build/layout/pga_ladder.gds"
+    assert drawn["pga_ladder"]["parasitics"] == "rc"
     below_core = {"pga_bias", "pga_stage1", "pga_stage2", "pga_pdsw"}
     assert {Path(path).stem for path in drawn["pga_core"]["schematic"]} == {"pga_core"} | below_core
     leaves = {name for name, (_, body) in SUBCIRCUITS.items()
@@ -154,3 +156,48 @@ def test_benches_read_no_device_probes():
         print(f"checking {bench['name']}")
         deck = (ROOT / bench["deck"]).read_text()
         assert not re.search(r"@m\.", deck, re.IGNORECASE), bench["name"]
+
+
+def ladder_halves():
+    """Name to (top node, bottom node, width, length) of every ladder resistor."""
+    halves = {}
+    for line in SUBCIRCUITS["pga_ladder"][1]:
+        words = line.split()
+        if instance_model(words) == "sky130_fd_pr__res_high_po":
+            values = dict(word.split("=") for word in words if "=" in word)
+            halves[words[0]] = (words[1], words[2], float(values["w"]), float(values["l"]))
+    return halves
+
+
+def test_ladder_has_sixteen_equal_units_and_its_taps():
+    halves = ladder_halves()
+    assert len(halves) == 32
+    assert {(width, length) for _, _, width, length in halves.values()} == {(5.73, 13.2)}
+    assert 2 * 5.73 * 13.2 >= 150.0
+
+    # walk the chain from vo and count units down to each tap
+    below = {top: bottom for top, bottom, _, _ in halves.values()}
+    node, steps, depth = "vo", 0, {}
+    while node != "ref":
+        node = below[node]
+        steps += 1
+        depth[node] = steps
+    assert steps == 32
+    for tap, units in {"tap2": 8, "tap4": 4, "tap8": 2, "tap16": 1}.items():
+        print(f"checking {tap}")
+        assert 32 - depth[tap] == 2 * units
+
+
+def test_ladder_layout_mirrors_each_unit_and_matches_the_schematic():
+    script = (ROOT / "layout" / "pga_ladder.tcl").read_text()
+    block = re.search(r"set halves \{(.*?)\}", script, re.DOTALL).group(1).split()
+    drawn = {block[index]: (int(block[index + 1]), float(block[index + 2]))
+             for index in range(0, len(block), 3)}
+    halves = ladder_halves()
+    assert set(drawn) == set(halves)
+    for unit in range(1, 17):
+        print(f"checking unit {unit}")
+        first, second = drawn[f"xr{unit}a"], drawn[f"xr{unit}b"]
+        assert first[0] + second[0] == 33
+        assert first[1] == halves[f"xr{unit}a"][3] and second[1] == halves[f"xr{unit}b"][3]
+    assert sorted(strip for strip, _ in drawn.values()) == list(range(1, 33))

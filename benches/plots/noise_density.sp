@@ -24,16 +24,6 @@ let density_1mhz_nv = density[120]*1e9
 echo "density_1khz_nv = $&density_1khz_nv"
 echo "density_1mhz_nv = $&density_1mhz_nv"
 
-* sum the ladder units at 1 MHz to show that the poly resistors make noise
-let ladder_square = 0
-foreach unit 1 2 3 4 5 6 7 8
-  let body = onoise_r.xdut.xladder.xr{$unit}.rbody
-  let head = onoise_r.xdut.xladder.xr{$unit}.rhead
-  let ladder_square = ladder_square + body[120]^2 + head[120]^2
-end
-let ladder_1mhz_nv = sqrt(ladder_square)*1e9
-echo "ladder_1mhz_nv = $&ladder_1mhz_nv"
-
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.dat density
