@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -40,8 +41,13 @@ BODY_DEVICE = "pfet_01v8_lvt"
 BODY_LENGTH = 1.0
 VSB_VALUES = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
-# res_high_po geometries (width, length) measured at tt, 27 C; resistance is linear in length
-RESISTOR_GEOMETRIES = ((1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0), (1.41, 5.0), (1.41, 60.0))
+# res_high_po geometries (width, length) measured at tt, 27 C
+# The kit's model (libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice)
+# puts one contact head in series with the body of every device. Each
+# measurement is therefore one body and one head, and every half of a split
+# resistor carries its own head. Between the two lengths of a width the
+# resistance is taken as linear in length.
+RESISTOR_GEOMETRIES = ((1.41, 5.0), (1.41, 60.0), (5.73, 5.0), (5.73, 50.0))
 RESISTOR_POINT = "tt_27"
 RESISTOR_VOLTAGE = 1.0
 
@@ -475,6 +481,165 @@ def build(out_dir, pdk_root):
     print(f"{len(files)} tables, {len(body)} body-effect tables, {len(resistors)} resistors "
           f"and index.json in {out_dir} ({elapsed:.1f} s)", flush=True)
     return index
+
+
+# Reading
+
+BUILD_HINT = "build them with: python3 -m baogainstage.tables --out build/tables"
+PER_WIDTH = ("gm", "gds", "cgg", "cgd", "cgs")
+PASSIVE_KEYS = {"res_high_po_rs_ohm_sq": ("nom", "high", "low"), "cap_mim_m3_1_ca_f_um2": ("nom", "high", "low"),
+                "cap_mim_m3_1_dw_um": ("nom", "high", "low"), "res_high_po_tc": ("tc1", "tc2", "tnom")}
+
+
+class Unreachable(TableError):
+    pass
+
+
+class DeviceTable:
+    """One device, corner point and length, with values per um of width"""
+
+    def __init__(self, arrays, name):
+        self.name = name
+        self.vgs, self.vds = (np.asarray(arrays[key], dtype=float) for key in ("vgs", "vds"))
+        self.values, self.curves = {}, {}
+        for key in QUANTITIES:
+            array = np.asarray(arrays[key], dtype=float)
+            if array.shape != (self.vds.size, self.vgs.size):
+                raise TableError(f"table {name}: {key} has shape {array.shape}")
+            self.values[key] = array / float(arrays["width"]) if key in PER_WIDTH else array
+
+    def at_vds(self, vds):
+        """Return the curves at one drain voltage, kept for the next lookup there."""
+        if vds not in self.curves:
+            # Clamp outside the swept drain voltages, where the nearest sweep is the best estimate
+            clamped = min(max(vds, self.vds[0]), self.vds[-1])
+            upper = min(max(int(np.searchsorted(self.vds, clamped)), 1), self.vds.size - 1)
+            fraction = (clamped - self.vds[upper - 1]) / (self.vds[upper] - self.vds[upper - 1])
+            curves = {key: (1 - fraction) * array[upper - 1] + fraction * array[upper]
+                      for key, array in self.values.items()}
+            curves["log_density"] = np.log(np.maximum.accumulate(np.maximum(curves["id_w"], 1e-30)))
+            self.curves[vds] = curves
+        return self.curves[vds]
+
+    def point(self, curves, vgs):
+        point = {key: float(np.interp(vgs, self.vgs, curves[key])) for key in QUANTITIES}
+        point.update(vgs=float(vgs), gm_id=point["gm"] / point["id_w"])
+        return point
+
+    def by_vgs(self, vgs, vds):
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise Unreachable(f"{self.name}: VGS {vgs:.3f} V outside the table")
+        return self.point(self.at_vds(vds), vgs)
+
+    def by_gm_id(self, gm_id, vds):
+        curves = self.at_vds(vds)
+        start = int(np.argmax(curves["gm_id"]))
+        branch = np.minimum.accumulate(curves["gm_id"][start:])
+        if not branch[-1] <= gm_id <= branch[0]:
+            raise Unreachable(f"{self.name}: gm/ID {gm_id:.1f} S/A outside the table's {branch[-1]:.1f} to "
+                              f"{branch[0]:.1f} S/A")
+        return self.point(curves, float(np.interp(-gm_id, -branch, self.vgs[start:])))
+
+    def vgs_of_density(self, vds):
+        density = self.at_vds(vds)["log_density"]
+        return lambda id_w: float(np.interp(math.log(id_w), density, self.vgs))
+
+    def density_range(self, vds):
+        density = self.at_vds(vds)["log_density"]
+        return math.exp(density[0]), math.exp(density[-1])
+
+    def by_density(self, id_w, vds):
+        curves = self.at_vds(vds)
+        if not curves["log_density"][0] <= math.log(id_w) <= curves["log_density"][-1]:
+            raise Unreachable(f"{self.name}: {id_w * 1e6:.3g} uA/um outside the table")
+        return self.point(curves, float(np.interp(math.log(id_w), curves["log_density"], self.vgs)))
+
+
+class BodyTable:
+    """One device and corner point with its source-bulk voltage swept"""
+
+    def __init__(self, arrays, name):
+        self.name, self.vsb = name, np.asarray(arrays["vsb"], dtype=float)
+        if self.vsb.ndim != 1 or self.vsb.size < 2 or np.any(np.diff(self.vsb) <= 0):
+            raise TableError(f"body-effect table {name}: VSB axis {self.vsb} is not increasing")
+        if any(np.shape(arrays[key])[:1] != (self.vsb.size,) for key in QUANTITIES):
+            raise TableError(f"body-effect table {name}: the arrays do not follow the VSB axis")
+        self.slices = [DeviceTable({**arrays, **{key: arrays[key][index] for key in QUANTITIES}},
+                                   f"{name} VSB={vsb:g}") for index, vsb in enumerate(self.vsb)]
+
+    def by_density(self, id_w, vds, vsb):
+        if not self.vsb[0] <= vsb <= self.vsb[-1]:
+            raise Unreachable(f"{self.name}: VSB {vsb:.3f} V outside the table ({self.vsb[0]:g} to {self.vsb[-1]:g} V)")
+        points = [table.by_density(id_w, vds) for table in self.slices]
+        return {**{key: float(np.interp(vsb, self.vsb, [p[key] for p in points])) for key in points[0]}, "vsb": vsb}
+
+
+class TableSet:
+    """The tables of one directory, each file read on first use"""
+
+    def __init__(self, directory):
+        self.directory, self.cache = Path(directory), {}
+        path = self.directory / "index.json"
+        if not path.is_file():
+            raise TableError(f"gm/ID tables not found: {path} does not exist; {BUILD_HINT}")
+        try:
+            self.index = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise TableError(f"{path} is not valid JSON ({error}); {BUILD_HINT}")
+        for key in ("files", "passives", "points", "devices", "body", "resistors"):
+            if not isinstance(self.index, dict) or key not in self.index:
+                raise TableError(f"{path} has no '{key}' entry; {BUILD_HINT}")
+
+        # Read the index, failing on any malformed entry
+        try:
+            self.files = {(body, entry["device"], entry["point"], float(entry["length"])): entry["file"]
+                          for body, entries in ((False, self.index["files"]), (True, self.index["body"]["files"]))
+                          for entry in entries}
+            self.resistors = [(float(entry["w_um"]), float(entry["l_um"]), float(entry["ohm"]))
+                              for entry in self.index["resistors"]["entries"]]
+            self.passives = {group: {key: float(self.index["passives"][group][key]) for key in keys}
+                             for group, keys in PASSIVE_KEYS.items()}
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"{path} is garbled ({type(error).__name__}: {error}); {BUILD_HINT}")
+
+    def device(self, device, point, length, body=False):
+        key = (body, device, point, float(length))
+        if key not in self.cache:
+            if key not in self.files:
+                raise TableError(f"{'body-effect' if body else 'gm/ID'} tables incomplete, missing {device} {point} "
+                                 f"L={length}; {BUILD_HINT}")
+            path = self.directory / self.files[key]
+            if not path.is_file():
+                raise TableError(f"table file missing: {path}; {BUILD_HINT}")
+            try:
+                with np.load(path) as arrays:
+                    self.cache[key] = (BodyTable if body else DeviceTable)(dict(arrays), f"{device} {point} L={length}")
+            except (OSError, ValueError, KeyError) as error:
+                raise TableError(f"table file unreadable: {path} ({error}); {BUILD_HINT}")
+        return self.cache[key]
+
+    def resistance(self, width, length, level="nom", temp=27.0):
+        """Return one res_high_po, body and head, linear in length between the tt measurements at its width."""
+        measured = sorted((l, ohm) for w, l, ohm in self.resistors if abs(w - width) < 1e-9)
+        if len(measured) < 2:
+            raise TableError(f"no res_high_po measurements at w = {width:g} um; {BUILD_HINT}")
+        lengths = [l for l, _ in measured]
+        if not lengths[0] <= length <= lengths[-1]:
+            raise TableError(f"res_high_po l = {length:g} um outside the measured {lengths[0]:g} to {lengths[-1]:g} um")
+        return float(np.interp(length, lengths, [ohm for _, ohm in measured])) * self.resistor_factor(level, temp)
+
+    def resistor_factor(self, level, temp):
+        """Return the sheet and temperature factor of res_high_po against tt at 27 C."""
+        sheet, tc = self.passives["res_high_po_rs_ohm_sq"], self.passives["res_high_po_tc"]
+        factor = [1.0 + tc["tc1"] * (t - tc["tnom"]) + tc["tc2"] * (t - tc["tnom"]) ** 2 for t in (temp, 27.0)]
+        return sheet[level] * factor[0] / (sheet["nom"] * factor[1])
+
+    def mim_capacitance(self, side, level):
+        grow = self.passives["cap_mim_m3_1_dw_um"][level]
+        return self.passives["cap_mim_m3_1_ca_f_um2"][level] * (side + grow) ** 2
+
+    def capacitor_factor(self, level):
+        return self.passives["cap_mim_m3_1_ca_f_um2"][level] / self.passives["cap_mim_m3_1_ca_f_um2"]["nom"]
 
 
 def main(argv=None):

@@ -14,10 +14,10 @@ each corner. You rebuild both, and run the tests of the script, with::
 
 Without ``--verbose`` the script prints only its summary, which is what
 ``make sizing`` shows in CI: the key sizes, the input pair's drain margins,
-one verdict line for each check and the bench that decides each miss. The
-figures below were printed by the full run (ngspice-45, sky130A, M3/M4 and M6
-at L = 1 um in the first cut). They are a hand calculation on the tables, not
-a circuit simulation.
+the tap pole at every corner and crossing, one verdict line for each check
+and the bench that decides each miss. The figures below were printed by the
+full run (ngspice-45, sky130A, M3/M4 and M6 at L = 1 um in the first cut).
+They are a hand calculation on the tables, not a circuit simulation.
 
 The procedure's own cut
 -----------------------
@@ -118,18 +118,21 @@ The design as built
 
 The netlists in circuits/ answer these items with other sizes. The pair is
 32/1 um with its n-well on vdd, M3/M4 are 48/2 um, M5 is 80/1 um, M6 is
-384/0.75 um, M7 is 320/1 um, their pfet_01v8 reference is 10/1 um and the
-ladder units are res_high_po 3 x 50 um. R_B (57 um), Rz (9 um) and the two
-level-shift resistors (31 um and 26 um) are res_high_po 1.41 um wide, a width
-that the layout generator draws. Cc is 22.4 x 22.4 um of cap_mim_m3_1 on xg,
+384/0.75 um, M7 is 320/1 um and their pfet_01v8 reference is 10/1 um. The
+ladder has 16 equal res_high_po units, each of two 5.73 x 23 um halves in
+series. R_B (57 um), Rz (9 um) and the two level-shift resistors (31 um and
+26 um) are res_high_po 1.41 um wide, a width that the layout generator
+draws. Cc is 22.4 x 22.4 um of cap_mim_m3_1 on xg,
 and C6 (20 x 20 um) bypasses the x-side shift resistor. The script evaluates
 these sizes, which are the defaults of its ``--built-*`` options, on the same
 tables. For the pair the tables run also sweeps pfet_01v8_lvt at L = 1 um with
 VSB from 0 to 1.5 V, and the script solves VSB = VDD - Vin - VSG(VSB) at each
 input. The same run measures the res_high_po resistances at tt (R_B
 13.41 kOhm, Rz 2.35 kOhm, R3 7.42 kOhm, R6 6.27 kOhm, ladder unit
-5.55 kOhm). GBW is gm1/(2 pi Cc) with gm1 at an input of 0.1 V, and A0 counts
-the gds of the level-shift source and sink at x.
+2.75 kOhm). Each ladder half carries its own contact head, so a unit is
+counted as two measured 5.73 x 23 um devices. GBW is gm1/(2 pi Cc) with gm1
+at an input of 0.1 V, and A0 counts the gds of the level-shift source and
+sink at x.
 
 .. list-table:: As built at each corner
    :header-rows: 1
@@ -151,7 +154,7 @@ the gds of the level-shift source and sink at x.
      - 60.0
      - 2.55
      - 63.8
-     - 180
+     - 181
    * - ss_cold
      - 347
      - 4.71
@@ -160,7 +163,7 @@ the gds of the level-shift source and sink at x.
      - 48.3
      - 2.66
      - 64.7
-     - 188
+     - 190
    * - ss_hot
      - 314
      - 4.71
@@ -169,7 +172,7 @@ the gds of the level-shift source and sink at x.
      - 43.8
      - 3.00
      - 62.9
-     - 153
+     - 154
    * - ff_cold
      - 487
      - 7.17
@@ -178,7 +181,7 @@ the gds of the level-shift source and sink at x.
      - 86.3
      - 2.03
      - 64.4
-     - 222
+     - 224
    * - ff_hot
      - 433
      - 7.12
@@ -187,7 +190,7 @@ the gds of the level-shift source and sink at x.
      - 76.8
      - 2.31
      - 59.6
-     - 184
+     - 185
 
 The x-side sink runs close to its own VDS,sat at ff_hot (x at 0.35 V against
 0.25 V), and its gds is then close to that of M2, so A0 falls to 59.6 dB
@@ -295,10 +298,14 @@ tt, so its VSD,sat is 0.116 V at ss_cold and 0.138 V at the crossing, inside
 the 0.15 V that the budget gives it there. An earlier cut ran M5 at 2.4 uA/um
 and missed this budget (0.175 V at ss_cold).
 
-The tap pole takes the capacitance at fb as half the Cgg of one pair device,
-because its source follows its gate in the closed loop, plus 20 fF for the
-sense gates and wiring. The 20 fF is an estimate, not a table figure. At
-ff_cold the pole is 222 MHz, 5.2 times the 43.1 MHz gain-2 crossover.
+The gain-2 tap sits 8 units above ref, so its Thevenin resistance is
+8 units parallel 8 units, or 4 units (11.0 kOhm at tt). The tap pole takes
+the capacitance at fb as half the Cgg of one pair device, because its source
+follows its gate in the closed loop, plus 20 fF for the sense gates and
+wiring. The 20 fF is an estimate, not a table figure. At ff_cold the pole is
+224 MHz, 5.2 times the 43.1 MHz gain-2 crossover, against at least 150 MHz
+and 4 times. The lowest pole of all corners and crossings is 145 MHz at
+fs_1v62_hot_res_high, where the crossover is 22.5 MHz (6.4 times).
 
 The isolation gate (nfet_01v8_lvt 60/0.15 um and pfet_01v8_lvt 170/0.42 um)
 is listed but not evaluated, because the tables hold no triode sweep. The

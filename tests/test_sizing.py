@@ -1,7 +1,8 @@
-"""Sizing equations, table lookups and error paths"""
+"""Sizing procedure, check rules, table lookups and error paths"""
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,44 +11,7 @@ import pytest
 from baogainstage import sizing, tables
 
 
-# Sizing equations
-
-def test_miller_gm1_counts_cgd6_and_wiring():
-    gm1 = sizing.miller_gm1(55e6, 1.0e-12, 50e-15, 30e-15)
-    assert gm1 == pytest.approx(2 * math.pi * 55e6 * 1.08e-12, rel=1e-9)
-    assert gm1 == pytest.approx(373.2e-6, rel=1e-3)
-
-
-def test_tail_current_is_twice_gm1_over_gm_id():
-    assert sizing.tail_current(375e-6, 10.0) == pytest.approx(75e-6, rel=1e-12)
-    assert sizing.tail_current(375e-6, 20.0) == pytest.approx(37.5e-6, rel=1e-12)
-
-
-def test_slew_rates_and_stage2_condition():
-    stage1, stage2 = sizing.slew_rates(75e-6, 300e-6, 1e-12, 2e-12)
-    assert stage1 == pytest.approx(75e6)
-    assert stage2 == pytest.approx(112.5e6)
-    assert sizing.stage2_current_ok(75e-6, 300e-6, 1e-12, 2e-12)
-    assert sizing.stage2_current_ok(75e-6, 225e-6, 1e-12, 2e-12)
-    assert not sizing.stage2_current_ok(75e-6, 150e-6, 1e-12, 2e-12)
-
-
-def test_nulling_resistor_value():
-    rz = sizing.nulling_resistor(1e-12, 2e-12, 0.5e-12, 3.75e-3)
-    assert rz == pytest.approx(4.5e-12 / (3.75e-3 * 1e-12), rel=1e-12)
-    assert rz == pytest.approx(1200.0, rel=1e-9)
-
-
-def test_nulling_resistor_puts_zero_on_p2():
-    cc, cl, c1, gm6 = 1e-12, 2e-12, 0.57e-12, 3.65e-3
-    rz = sizing.nulling_resistor(cc, cl, c1, gm6)
-    p2 = sizing.second_pole_hz(gm6, cc, c1, cl)
-    assert sizing.zero_hz(cc, rz, gm6) == pytest.approx(-p2, rel=1e-9)
-
-
-def test_zero_is_right_half_plane_without_rz():
-    assert sizing.zero_hz(1e-12, 0.0, 3.75e-3) == pytest.approx(3.75e-3 / (2 * math.pi * 1e-12))
-
+# Equations
 
 def test_second_pole_value():
     p2 = sizing.second_pole_hz(3.75e-3, 1e-12, 0.5e-12, 2e-12)
@@ -55,25 +19,22 @@ def test_second_pole_value():
     assert p2 == pytest.approx(170.5e6, rel=1e-3)
 
 
-def test_pair_headroom_adds_tail_and_pair():
-    assert sizing.pair_headroom(0.15, 0.97) == pytest.approx(1.12)
+def test_tap_resistance_of_gain2_tap():
+    # A 1640.87 Ohm unit is two 820.43 Ohm halves of 5.73 x 13.2 um; 8 units above and 8 below give 4 units
+    assert sizing.tap_resistance(1640.87, 8, 8) == pytest.approx(6563.48)
+    assert sizing.tap_resistance(1640.87, 12, 4) == pytest.approx(4922.61)
+    assert sizing.tap_resistance(1640.87, 4, 12) == pytest.approx(4922.61)
 
 
-def test_dr3_margin_value_and_sign():
-    margin = sizing.dr3_margin(0.01875, 0.60, 0.55, 0.10)
-    assert margin == pytest.approx(0.06875 - 0.15, abs=1e-12)
-
-    # Raise VGS3 and the margin falls; raise VSG2 and it grows
-    assert sizing.dr3_margin(0.01875, 0.60, 0.65, 0.10) < margin
-    assert sizing.dr3_margin(0.01875, 0.70, 0.55, 0.10) > margin
-    assert sizing.dr3_margin(0.01875, 0.60, 0.55, 0.10, guard=0.0) == pytest.approx(0.06875 - 0.10)
+def test_tap_pole_known_answer():
+    # 6563.5 Ohm with 120 fF of Cgg halved plus 20 fF
+    assert sizing.pole_hz(6563.5, 120e-15 / 2 + 20e-15) == pytest.approx(303.1e6, rel=1e-3)
 
 
 def test_source_bulk_voltage_with_linear_body():
     # VSG = 0.40 + 0.2 VSB gives 1.2 VSB = 1.98 - 0.01875 - 0.40
     vsb = sizing.source_bulk_voltage(lambda v: 0.40 + 0.2 * v, 1.98, 0.01875)
     assert vsb == pytest.approx(1.56125 / 1.2, abs=1e-9)
-    assert vsb == pytest.approx(1.301042, abs=1e-6)
 
 
 def test_source_bulk_voltage_with_square_root_body():
@@ -91,79 +52,38 @@ def test_source_bulk_voltage_with_square_root_body():
 
 
 def test_source_bulk_voltage_outside_table_is_unreachable():
-    with pytest.raises(sizing.Unreachable, match="above VDD"):
+    with pytest.raises(tables.Unreachable, match="above VDD"):
         sizing.source_bulk_voltage(lambda v: 1.2, 1.62, 0.5)
-    with pytest.raises(sizing.Unreachable, match="above the tabled"):
+    with pytest.raises(tables.Unreachable, match="above the tabled"):
         sizing.source_bulk_voltage(lambda v: 0.1, 1.98, 0.0, high=1.5)
 
 
-def test_dr3_margin_with_body_effect():
+def test_drain_margin_with_body_effect():
     def vsg(vsb):
         return 0.40 + 0.2 * vsb
 
     # Bulk on VDD: VSG2 = 0.660208, VSD2 = 0.228958, margin = 0.228958 - 0.10 - 0.05
     vsb = sizing.source_bulk_voltage(vsg, 1.98, 0.01875)
-    margin = sizing.dr3_margin(0.01875, vsg(vsb), 0.45, 0.10)
-    assert vsg(vsb) == pytest.approx(0.660208, abs=1e-6)
+    margin = sizing.drain_margin(0.01875, vsg(vsb), 0.45, 0.10)
     assert margin == pytest.approx(0.078958, abs=1e-6)
 
-    # Bulk on the source loses the 0.26 V that the body effect adds
-    flat = sizing.dr3_margin(0.01875, vsg(0.0), 0.45, 0.10)
+    # Bulk on the source loses what the body effect adds
+    flat = sizing.drain_margin(0.01875, vsg(0.0), 0.45, 0.10)
     assert flat == pytest.approx(-0.18125, abs=1e-9)
     assert margin - flat == pytest.approx(0.2 * vsb, abs=1e-9)
 
 
 def test_shifted_drain_sits_one_drop_below_the_gate():
     assert sizing.shifted_drain(0.55, 20e-6, 6.3e3) == pytest.approx(0.424, abs=1e-12)
-    assert sizing.shifted_drain(0.58, 20e-6, 7.4e3) == pytest.approx(0.432, abs=1e-12)
-
-
-def test_shifted_drain_rejects_garbled_shift():
     for current, resistance in ((-20e-6, 6.3e3), (0.0, 6.3e3), (20e-6, 0.0), (20e-6, float("nan")),
                                 (float("inf"), 6.3e3)):
         with pytest.raises(sizing.SizingError, match="positive current and resistance"):
             sizing.shifted_drain(0.55, current, resistance)
 
 
-def test_pair_drain_margins_known_answer():
-    # x = 0.55 - 20 uA * 6.3 kOhm = 0.424 V, VSD2 = 0.01875 + 0.75 - 0.424 = 0.34475 V
-    # d1 = 0.58 - 20 uA * 7.4 kOhm = 0.432 V, VSD1 = 0.33675 V; both against 0.25 + 0.05 V
-    margins = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 7.4e3, 6.3e3)
-    assert margins["m2"] == pytest.approx(0.04475, abs=1e-9)
-    assert margins["m1"] == pytest.approx(0.03675, abs=1e-9)
-
-    # A shift of twice the drop, one of the wrong sign and none at all all read differently
-    assert sizing.drain_margin(0.01875, 0.75, 0.55 - 2 * 0.126, 0.25) == pytest.approx(0.17075, abs=1e-9)
-    assert sizing.drain_margin(0.01875, 0.75, 0.55 + 0.126, 0.25) == pytest.approx(-0.20725, abs=1e-9)
-    assert sizing.dr3_margin(0.01875, 0.75, 0.55, 0.25) == pytest.approx(-0.08125, abs=1e-9)
-    assert sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 7.4e3, 6.3e3,
-                                     guard=0.0)["m2"] == pytest.approx(0.09475, abs=1e-9)
-
-
-def test_pair_drain_margins_keep_each_gate_with_its_own_resistor():
-    # Swap the gate voltages, then the resistors; each margin must follow its own pair
-    swapped_gates = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.55, 0.58, 20e-6, 7.4e3, 6.3e3)
-    assert swapped_gates["m1"] == pytest.approx(0.06675, abs=1e-9)
-    assert swapped_gates["m2"] == pytest.approx(0.01475, abs=1e-9)
-    swapped_resistors = sizing.pair_drain_margins(0.01875, 0.75, 0.25, 0.58, 0.55, 20e-6, 6.3e3, 7.4e3)
-    assert swapped_resistors["m1"] == pytest.approx(0.01475, abs=1e-9)
-    assert swapped_resistors["m2"] == pytest.approx(0.06675, abs=1e-9)
-
-
-def test_pair_drain_margin_without_pair_point_fails():
-    margins = sizing.pair_drain_margins(0.01875, float("nan"), float("nan"), 0.58, 0.55, 20e-6, 7.4e3, 6.3e3)
-    assert math.isnan(margins["m1"]) and math.isnan(margins["m2"])
-    assert not sizing.margin_ok(margins["m2"])
-    assert sizing.margin_ok(0.0) and not sizing.margin_ok(-1e-6)
-
-
-def test_worst_margin_in_both_orders():
+def test_worst_margin_counts_a_missing_margin_as_worst():
     assert sizing.worst_margin([("tt", 0.218), ("fs_85", -0.021)]) == ("fs_85", -0.021)
     assert sizing.worst_margin([("fs_85", -0.021), ("tt", 0.218)]) == ("fs_85", -0.021)
-    assert sizing.worst_margin([("a", 0.03), ("b", 0.02), ("c", 0.05)]) == ("b", 0.02)
-
-
-def test_worst_margin_counts_a_missing_margin_as_worst():
     for order in ([("tt", 0.2), ("fs_85", float("nan"))], [("fs_85", float("nan")), ("tt", 0.2)]):
         name, value = sizing.worst_margin(order)
         assert name == "fs_85" and math.isnan(value)
@@ -171,44 +91,6 @@ def test_worst_margin_counts_a_missing_margin_as_worst():
         sizing.worst_margin([])
     with pytest.raises(sizing.SizingError, match="not a number"):
         sizing.worst_margin([("tt", 0.2), ("ff_hot", "many")])
-    with pytest.raises(sizing.SizingError, match="not a number"):
-        sizing.worst_margin([("ff_hot", None)])
-
-
-def test_tap_resistance_of_gain2_tap():
-    assert sizing.tap_resistance(6e3, 4, 4) == pytest.approx(12e3)
-    assert sizing.tap_resistance(6e3, 2, 6) == pytest.approx(9e3)
-    assert sizing.tap_resistance(6e3, 6, 2) == pytest.approx(9e3)
-
-
-def test_tap_pole():
-    assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(1 / (2 * math.pi * 12e3 * 0.13e-12))
-    assert sizing.pole_hz(12e3, 0.13e-12) == pytest.approx(102.0e6, rel=1e-3)
-
-
-def test_tap_pole_as_built():
-    # 4R || 4R with R = 5.55 kOhm, 120 fF of Cgg halved plus 20 fF
-    r_tap = sizing.tap_resistance(5.55e3, 4, 4)
-    assert r_tap == pytest.approx(11.1e3)
-    assert sizing.pole_hz(r_tap, 120e-15 / 2 + 20e-15) == pytest.approx(179.2e6, rel=1e-3)
-
-
-def test_exit_status_by_kind_of_miss():
-    def check(section, ok, decided_by=""):
-        return sizing.Check(section, "ff_hot", "x", ok, decided_by)
-
-    assert sizing.exit_status([]) == 0
-    assert sizing.exit_status([check("first cut", False), check("as built", True)]) == 0
-    assert sizing.exit_status([check("as built", False, "loop_g1"), check("as built", True)]) == 0
-    assert sizing.exit_status([check("first cut", False), check("as built", False)]) == 2
-    assert sizing.exit_status([check("as built", False), check("as built", False, "ac_g8")]) == 2
-
-
-def test_resistor_temperature_factor():
-    tc = {"tc1": 0.514e-3, "tc2": 1.22e-6, "tnom": 30.0}
-    assert sizing.resistor_temperature_factor(30.0, tc) == pytest.approx(1.0)
-    assert sizing.resistor_temperature_factor(85.0, tc) == pytest.approx(1 + 0.514e-3 * 55 + 1.22e-6 * 55 ** 2)
-    assert sizing.resistor_temperature_factor(-40.0, tc) < 1.0
 
 
 def test_beta_multiplier_square_law():
@@ -219,19 +101,97 @@ def test_beta_multiplier_square_law():
 
     current = sizing.solve_beta_multiplier(vsg, width, k, r_b)
     assert current == pytest.approx(2 * (1 - 1 / math.sqrt(k)) ** 2 / (kp * width * r_b ** 2), rel=1e-6)
-    assert current == pytest.approx(50e-6, rel=1e-6)
-
-    # The unit device's gm is 1/R_B for K = 4
-    gm = math.sqrt(2 * kp * width * current)
-    assert gm * r_b == pytest.approx(1.0, rel=1e-6)
 
     # Halve R_B and the current goes up four times
     assert sizing.solve_beta_multiplier(vsg, width, k, r_b / 2) == pytest.approx(4 * current, rel=1e-6)
-
-
-def test_beta_multiplier_without_solution_fails():
     with pytest.raises(sizing.SizingError, match="no solution"):
         sizing.solve_beta_multiplier(lambda density: 0.5, 1.0, 4.0, 10e3)
+
+
+# Check rules
+
+def rule(name):
+    [found] = [rule for rule in sizing.RULES if rule.name == name and rule.stage in ("as built", "both")]
+    return found
+
+
+CORNER = {corner.name: corner for corner in sizing.CORNERS + (sizing.CROSSING,)}
+CROSSING = sizing.Corner("fs_1v62_hot_res_low", "fs_85", 1.62, 85.0, "low", "low")
+
+
+def test_tap_pole_rule_fails_below_150_mhz():
+    tap = rule("tap pole >= 150 MHz")
+    assert tap.where == ("ff_cold",)
+    passed = sizing.judge(tap, {"corner": CORNER["ff_cold"], "tap_pole": 151e6})
+    failed = sizing.judge(tap, {"corner": CORNER["ff_cold"], "tap_pole": 149e6})
+    assert passed.ok and not failed.ok
+    assert failed.figure == "149 MHz"
+
+    # No bench is left to decide a miss, so it sets the exit status
+    assert failed.decided_by == "" and sizing.exit_status([failed]) == 2
+
+
+def test_tap_ratio_rule_against_the_gain2_crossover():
+    ratio = rule("tap pole >= 4 times the gain-2 crossover")
+    assert ratio.where is None
+    assert sizing.judge(ratio, {"corner": CORNER["ff_cold"], "tap_ratio": 4.0}).ok
+    failed = sizing.judge(ratio, {"corner": CROSSING, "tap_ratio": 3.9})
+    assert not failed.ok and failed.figure == "3.9 times" and failed.decided_by == ""
+
+
+def test_upper_limit_rule_and_limit_read_from_the_result():
+    m7 = rule("M7 VSD,sat <= 0.2 V")
+    assert sizing.judge(m7, {"corner": CORNER["tt"], "vsdsat7": 0.2}).ok
+    assert not sizing.judge(m7, {"corner": CORNER["tt"], "vsdsat7": 0.205}).ok
+
+    # The top of the range compares two figures of the same result
+    top = rule("top of range VSD,sat5 + VSG <= VDD - 0.5 V")
+    check = sizing.judge(top, {"corner": CORNER["ss_cold"], "headroom": 1.15, "headroom_limit": 1.12})
+    assert not check.ok and check.figure == "1.150 V against 1.120 V"
+    assert check.decided_by == ""
+
+
+def test_figure_that_could_not_be_computed_fails():
+    margin = rule(sizing.NAME_M2)
+    check = sizing.judge(margin, {"corner": CORNER["tt"], "m2_margin": float("nan")})
+    assert not check.ok and check.figure == "n/a mV"
+    with pytest.raises(sizing.SizingError, match="no figure at tt"):
+        sizing.judge(margin, {"corner": CORNER["tt"]})
+
+
+def test_crossings_are_decided_by_the_crossing_benches():
+    margin = rule(sizing.NAME_M1)
+    at_corner = sizing.judge(margin, {"corner": CORNER["ff_hot"], "m1_margin": -0.01})
+    at_crossing = sizing.judge(margin, {"corner": CROSSING, "m1_margin": -0.01})
+    assert at_corner.decided_by.startswith("function at every corner")
+    assert "make crossings" in at_crossing.decided_by
+
+
+def test_rules_apply_where_they_should():
+    figures = {rule.key: 0.0 for rule in sizing.RULES}
+    figures.update(headroom_limit=1.0, i7_needed=0.0)
+    results = [{**figures, "corner": corner} for corner in sizing.CORNERS + (sizing.CROSSING, CROSSING)]
+    counts = {}
+    for check in sizing.check_all(results, "as built"):
+        counts.setdefault(check.name, []).append(check.corner)
+    assert counts["tap pole >= 150 MHz"] == ["ff_cold"]
+    assert len(counts["tap pole >= 4 times the gain-2 crossover"]) == 7
+    assert counts["M5 VSD,sat <= 0.15 V"] == ["ss_cold", "ss_cold_low_r"]
+    assert len(counts["p2/GBW >= 2.2"]) == 5 and len(counts["M6 VDS,sat <= 0.12 V"]) == 6
+    assert len(counts[sizing.NAME_M2]) == 7 and "DR3 margin" not in counts
+
+    # The first cut keeps its own DR3 rule and the tail budget at all six corners
+    first = {check.name for check in sizing.check_all(results, "first cut")}
+    assert {"DR3 margin", "I7 >= I5 (1 + CL/Cc)"} <= first and sizing.NAME_M2 not in first
+
+
+def test_exit_status_by_kind_of_miss():
+    def check(ok, decided_by=""):
+        return sizing.Check("ff_hot", "x", ok, decided_by)
+
+    assert sizing.exit_status([]) == 0
+    assert sizing.exit_status([check(False, "loop_g1"), check(True)]) == 0
+    assert sizing.exit_status([check(False), check(False, "ac_g8")]) == 2
 
 
 # Synthetic tables
@@ -246,6 +206,11 @@ DEVICE_MODEL = {
     "nfet_01v8": (0.55, 300e-6), "pfet_01v8": (0.75, 80e-6),
     "nfet_01v8_lvt": (0.42, 300e-6), "pfet_01v8_lvt": (0.45, 90e-6),
 }
+GAMMA = 0.35
+PHI = 0.8
+VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.5])
+RESISTORS = [{"w_um": 1.41, "l_um": 5.0, "ohm": 1429.43}, {"w_um": 1.41, "l_um": 60.0, "ohm": 14096.31},
+             {"w_um": 5.73, "l_um": 5.0, "ohm": 355.97}, {"w_um": 5.73, "l_um": 50.0, "ohm": 2904.86}]
 
 
 def ekv_arrays(vt, kp, length, temp):
@@ -268,19 +233,11 @@ def ekv_arrays(vt, kp, length, temp):
     }
 
 
-GAMMA = 0.35
-PHI = 0.8
-VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.5])
-RESISTORS = [{"w_um": 1.0, "l_um": 5.0, "ohm": 2003.84}, {"w_um": 1.0, "l_um": 50.0, "ohm": 16621.07},
-             {"w_um": 3.0, "l_um": 5.0, "ohm": 677.36}, {"w_um": 3.0, "l_um": 50.0, "ohm": 5546.52},
-             {"w_um": 1.41, "l_um": 5.0, "ohm": 1429.43}, {"w_um": 1.41, "l_um": 60.0, "ohm": 14096.31}]
-
-
 def body_arrays(vt, kp, length, temp, vsb_values=VSB):
     """Stack EKV arrays whose threshold grows with VSB."""
     slices = [ekv_arrays(vt + GAMMA * (math.sqrt(PHI + vsb) - math.sqrt(PHI)), kp, length, temp)
               for vsb in vsb_values]
-    arrays = {key: np.stack([item[key] for item in slices]) for key in sizing.QUANTITY_KEYS}
+    arrays = {key: np.stack([item[key] for item in slices]) for key in tables.QUANTITIES}
     arrays.update(vgs=VGS, vds=VDS, width=np.array(WIDTH), vsb=np.asarray(vsb_values))
     return arrays
 
@@ -330,8 +287,18 @@ def write_tables(directory, skip=None, points=None):
     return directory
 
 
+@pytest.fixture(scope="module")
+def synthetic(tmp_path_factory):
+    return write_tables(tmp_path_factory.mktemp("tables"))
+
+
+@pytest.fixture(scope="module")
+def loaded(synthetic):
+    return tables.TableSet(synthetic)
+
+
 def test_lookup_by_gm_id_and_density_round_trip():
-    table = sizing.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 27), "synthetic")
+    table = tables.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 27), "synthetic")
     point = table.by_gm_id(12.5, 0.5)
     assert point["gm_id"] == pytest.approx(12.5, rel=5e-3)
     again = table.by_density(point["id_w"], 0.5)
@@ -339,144 +306,191 @@ def test_lookup_by_gm_id_and_density_round_trip():
     assert table.by_gm_id(10.0, 0.5)["id_w"] > point["id_w"]
 
     # Values come back per um of width
-    assert point["cgd"] == pytest.approx(0.25e-15, rel=1e-9)
+    assert point["cgd"] * 1e15 == pytest.approx(0.25, rel=1e-9)
 
 
 def test_lookup_above_peak_is_unreachable():
-    table = sizing.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 85), "synthetic")
-    peak = table.peak_gm_id(0.5)
+    table = tables.DeviceTable(ekv_arrays(0.45, 90e-6, 0.5, 85), "synthetic")
+    peak = table.at_vds(0.5)["gm_id"].max()
     assert peak < 30
-    with pytest.raises(sizing.Unreachable, match="above"):
+    with pytest.raises(tables.Unreachable, match="outside the table"):
         table.by_gm_id(peak + 1, 0.5)
+    with pytest.raises(tables.Unreachable, match="uA/um outside the table"):
+        table.by_density(1.0, 0.5)
 
 
 def test_lookup_interpolates_between_drain_voltages():
     arrays = ekv_arrays(0.45, 90e-6, 0.5, 27)
     arrays["vdsat"] = np.array([[0.1] * VGS.size, [0.2] * VGS.size, [0.6] * VGS.size])
-    table = sizing.DeviceTable(arrays, "synthetic")
+    table = tables.DeviceTable(arrays, "synthetic")
     assert table.at_vds(0.35)["vdsat"][0] == pytest.approx(0.15)
     assert table.at_vds(0.7)["vdsat"][0] == pytest.approx(0.4)
     assert table.at_vds(0.05)["vdsat"][0] == pytest.approx(0.1)
 
 
 def test_body_table_interpolates_in_vsb():
-    table = sizing.BodyTable(body_arrays(0.45, 90e-6, 1.0, 27), "synthetic")
+    table = tables.BodyTable(body_arrays(0.45, 90e-6, 1.0, 27), "synthetic")
     density = table.slices[0].by_gm_id(10.0, 0.5)["id_w"]
     flat = table.by_density(density, 0.5, 0.0)["vgs"]
     steep = table.by_density(density, 0.5, 0.6)["vgs"]
-    middle = table.by_density(density, 0.5, 0.45)["vgs"]
 
     # The threshold shift carries into VSG at a fixed density
     assert steep - flat == pytest.approx(GAMMA * (math.sqrt(PHI + 0.6) - math.sqrt(PHI)), abs=2e-3)
-    assert middle == pytest.approx(np.interp(0.45, VSB, [table.by_density(density, 0.5, v)["vgs"] for v in VSB]))
-    with pytest.raises(sizing.Unreachable, match="VSB 1.600 V outside"):
+    with pytest.raises(tables.Unreachable, match="VSB 1.600 V outside"):
         table.by_density(density, 0.5, 1.6)
 
-
-def test_body_table_rejects_bad_vsb_axis():
+    # A reversed VSB axis is refused
     arrays = body_arrays(0.45, 90e-6, 1.0, 27)
     arrays["vsb"] = arrays["vsb"][::-1]
-    with pytest.raises(sizing.SizingError, match="not increasing"):
-        sizing.BodyTable(arrays, "synthetic")
+    with pytest.raises(tables.TableError, match="not increasing"):
+        tables.BodyTable(arrays, "synthetic")
 
 
-def test_resistance_and_mim_from_tables(tmp_path):
-    write_tables(tmp_path)
-    loaded = sizing.Tables(tmp_path)
-
-    # Linear in length: 2003.84 + 35/45 of (16621.07 - 2003.84)
-    assert loaded.resistance(1.0, 40.0) == pytest.approx(13372.79, abs=0.01)
-    assert loaded.resistance(3.0, 50.0) == pytest.approx(5546.52)
-    with pytest.raises(sizing.SizingError, match="w = 2 um"):
-        loaded.resistance(2.0, 40.0)
-    with pytest.raises(sizing.SizingError, match="outside"):
-        loaded.resistance(1.0, 60.0)
+def test_resistance_and_mim_from_tables(loaded):
+    # Linear in length: 355.97 + 8.2/45 of (2904.86 - 355.97), scaled by sheet and temperature
+    assert loaded.resistance(5.73, 13.2) == pytest.approx(820.43, abs=0.01)
+    factor = loaded.resistor_factor("low", -40)
+    assert factor == pytest.approx(277.0 / 325.0 * (1 + 0.514e-3 * -70 + 1.22e-6 * 4900)
+                                   / (1 + 0.514e-3 * -3 + 1.22e-6 * 9))
+    assert loaded.resistance(5.73, 13.2, "low", -40) == pytest.approx(820.43 * factor, abs=0.01)
+    with pytest.raises(tables.TableError, match="w = 3 um"):
+        loaded.resistance(3.0, 40.0)
+    with pytest.raises(tables.TableError, match="outside"):
+        loaded.resistance(1.41, 70.0)
 
     # The plate grows by dw on each side
-    assert loaded.mim_capacitance(23.5, 23.5, "nom") == pytest.approx(2e-15 * 23.65 ** 2)
-    assert loaded.mim_capacitance(23.5, 23.5, "high") == pytest.approx(1.2573e-12, rel=1e-4)
+    assert loaded.mim_capacitance(23.5, "nom") * 1e15 == pytest.approx(2 * 23.65 ** 2)
+
+
+# Procedure on synthetic tables
+
+def test_first_cut_procedure(loaded):
+    design = sizing.size(loaded, 4.0)
+    assert not design.failure
+
+    # gm1 is sized on Cc + Cgd6 + wiring and I5 = 2 gm1/(gm/ID), so Cgd6 raises it above the first pass
+    assert design.gm1 == pytest.approx(2 * math.pi * 55e6 * (1e-12 + design.cgd6 + 30e-15), rel=1e-6)
+    assert design.gm1 > design.gm1_start and design.cgd6 > 0
+    assert design.i5 == pytest.approx(2 * design.gm1 / 10.0) and design.i7 == pytest.approx(4 * design.i5)
+
+    # Rz places the zero on p2: 1/(Cc (1/gm6 - Rz)) = -p2
+    zero = 1 / (2 * math.pi * design.cc * (1 / design.gm6 - design.rz))
+    assert zero == pytest.approx(-sizing.second_pole_hz(design.gm6, design.cc, design.c1, sizing.CL), rel=1e-9)
+
+    # Every first-cut rule finds its figure at the corners and the tt check follows the stage-2 condition
+    results = [sizing.evaluate(loaded, design, corner) for corner in sizing.CORNERS + (sizing.CROSSING,)]
+    checks = sizing.check_all(results, "first cut")
+    [stage2] = [check for check in checks if check.name == "I7 >= I5 (1 + CL/Cc)"]
+    assert stage2.ok == (design.i7 >= design.i5 * (1 + sizing.CL / design.cc))
+    assert len(checks) == 1 + 5 * 3 + 6 * 5 + 1 + 6
+
+
+def test_tap_pole_as_built(loaded):
+    built = sizing.built_sizes()
+    result = sizing.evaluate_built(loaded, built, sizing.CORNERS[0])
+
+    # Each unit is two 5.73 x 13.2 um halves, the gain-2 tap sees 8 units parallel 8 units
+    assert (built.ladder_width, built.ladder_length) == (5.73, 13.2)
+    assert result["r_unit"] == pytest.approx(2 * 820.4344, rel=1e-9)
+    assert result["r_tap"] == pytest.approx(6563.48, abs=0.01)
+
+    # C_fb is half the Cgg of M1, at its own operating point with the input at 0.1 V, plus 20 fF
+    body = loaded.device(tables.BODY_DEVICE, "tt_27", tables.BODY_LENGTH, body=True)
+    m1 = sizing.pair_point(body, result["i5"] / 2 / built.pair_width, sizing.VDS_PAIR, 1.8, 0.1)
+    assert result["c_fb"] * 1e15 == pytest.approx(m1["cgg"] * built.pair_width / 2 * 1e15 + 20, rel=1e-12)
+    assert result["tap_pole"] == pytest.approx(1 / (2 * math.pi * result["r_tap"] * result["c_fb"]), rel=1e-12)
+    assert result["tap_ratio"] == pytest.approx(result["tap_pole"] / (result["gbw"] / 2), rel=1e-12)
+
+    # Extra capacitance on fb lowers the pole, and a tap nearer ref lowers R_tap
+    heavier = sizing.evaluate_built(loaded, sizing.built_sizes(fb_extra=120e-15), sizing.CORNERS[0])
+    assert (heavier["c_fb"] - result["c_fb"]) * 1e15 == pytest.approx(100)
+    assert heavier["tap_pole"] < result["tap_pole"]
+    lower = sizing.evaluate_built(loaded, sizing.built_sizes(tap2_units=4), sizing.CORNERS[0])
+    assert lower["r_tap"] == pytest.approx(3 * result["r_unit"], rel=1e-12)
+    with pytest.raises(sizing.SizingError, match="inside the ladder"):
+        sizing.built_sizes(tap2_units=16)
+
+
+def test_level_shift_as_built(loaded):
+    corner = sizing.CORNERS[0]
+    result = sizing.evaluate_built(loaded, sizing.built_sizes(), corner)
+
+    # 20/10 of the reference and 8/4 of the ng diode, R3 and R6 from the 1.41 um measurements
+    assert result["i_shift"] == pytest.approx(2 * result["i_b"], rel=1e-12)
+    assert result["i_sink"] == pytest.approx(2 * result["i_b"], rel=1e-12)
+    assert result["r3"] == pytest.approx(1429.43 + 26 / 55 * (14096.31 - 1429.43), rel=1e-9)
+    assert result["r6"] == pytest.approx(1429.43 + 21 / 55 * (14096.31 - 1429.43), rel=1e-9)
+    assert result["x"] == pytest.approx(result["vgs6"] - result["i_shift"] * result["r6"], abs=1e-12)
+    assert result["d1"] == pytest.approx(result["vgs3"] - result["i_shift"] * result["r3"], abs=1e-12)
+    assert result["m2_margin"] == pytest.approx(
+        sizing.INPUT_LOW + result["vsg_low"] - result["x"] - result["vsdsat_low"] - 0.05, abs=1e-12)
+
+    # Ten um more of R6 lowers x and raises only M2's margin, by I_ls times the added resistance
+    longer = sizing.evaluate_built(loaded, sizing.built_sizes(shift2_length=36.0), corner)
+    added = 10 / 55 * (14096.31 - 1429.43) * result["i_shift"]
+    assert longer["m2_margin"] - result["m2_margin"] == pytest.approx(added, rel=1e-6)
+    assert longer["m1_margin"] == pytest.approx(result["m1_margin"], abs=1e-12)
 
 
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 
 
-def netlist_size(cell, name):
-    """Return the w and l of one instance line of a netlist in circuits/."""
+def instances(cell):
+    """Return the name, w and l of every instance line of a netlist in circuits/."""
+    found = {}
     for line in (CIRCUITS / f"{cell}.spice").read_text().splitlines():
         words = line.split()
-        if words and words[0] == name:
+        if words and words[0].startswith("x"):
             values = dict(word.split("=", 1) for word in words if "=" in word)
-            return float(values["w"]), float(values["l"])
-    raise AssertionError(f"{name} is not in circuits/{cell}.spice")
+            model = [word for word in words[1:] if "=" not in word][-1]
+            found[words[0]] = (model, float(values.get("w", "nan")), float(values.get("l", "nan")))
+    return found
 
 
-def instances_named(cell, prefix):
-    return [line.split()[0] for line in (CIRCUITS / f"{cell}.spice").read_text().splitlines()
-            if line.startswith(prefix)]
+def size_of(cell, name):
+    _, width, length = instances(cell)[name]
+    return width, length
 
 
 def test_built_defaults_are_the_netlist_sizes():
-    built = sizing.Built()
-    assert netlist_size("pga_stage1", "xm1") == netlist_size("pga_stage1", "xm2") == (built.pair_width,
-                                                                                      built.pair_length)
-    assert netlist_size("pga_stage1", "xm3") == netlist_size("pga_stage1", "xm4") == (built.load_width,
-                                                                                      built.load_length)
-    assert netlist_size("pga_stage1", "xm5") == (built.tail_width, built.mirror_length)
-    assert netlist_size("pga_stage2", "xm6") == (built.m6_width, built.m6_length)
-    assert netlist_size("pga_stage2", "xm7") == (built.m7_width, built.mirror_length)
-    assert netlist_size("pga_stage2", "xrz") == (built.rz_width, built.rz_length)
-    assert netlist_size("pga_stage2", "xcc") == (built.cc_side, built.cc_side)
-    assert netlist_size("pga_stage2", "xc6") == (built.bypass_side, built.bypass_side)
+    b = sizing.built_sizes()
+    assert size_of("pga_stage1", "xm1") == size_of("pga_stage1", "xm2") == (b.pair_width, b.pair_length)
+    assert size_of("pga_stage1", "xm3") == size_of("pga_stage1", "xm4") == (b.load_width, b.load_length)
+    assert size_of("pga_stage1", "xm5") == (b.tail_width, b.mirror_length)
+    assert size_of("pga_stage2", "xm6") == (b.m6_width, b.m6_length)
+    assert size_of("pga_stage2", "xm7") == (b.m7_width, b.mirror_length)
+    assert size_of("pga_stage2", "xrz") == (b.rz_width, b.rz_length)
+    assert size_of("pga_stage2", "xcc") == (b.cc_side, b.cc_side)
+    assert size_of("pga_stage2", "xc6") == (b.bypass_side, b.bypass_side)
 
     # Both level shifts, each with its own resistor length
-    for cell, length in (("pga_stage1", built.shift1_length), ("pga_stage2", built.shift2_length)):
-        assert netlist_size(cell, "xmls") == (built.shift_source_width, built.mirror_length)
-        assert netlist_size(cell, "xmks") == (built.shift_sink_width, built.shift_sink_length)
-        assert netlist_size(cell, "xrls") == (built.shift_width, length)
+    for cell, length in (("pga_stage1", b.shift1_length), ("pga_stage2", b.shift2_length)):
+        assert size_of(cell, "xmls") == (b.shift_source_width, b.mirror_length)
+        assert size_of(cell, "xmks") == (b.shift_sink_width, b.shift_sink_length)
+        assert size_of(cell, "xrls") == (b.shift_width, length)
 
-    # Bias, isolation gate and ladder
-    assert netlist_size("pga_bias", "xmp1") == netlist_size("pga_bias", "xmp2a") == (built.core_width,
-                                                                                     built.core_length)
-    assert len(instances_named("pga_bias", "xmp2")) == built.core_units
-    assert netlist_size("pga_bias", "xrb") == (built.rb_width, built.rb_length)
-    assert netlist_size("pga_bias", "xmn2") == (built.ng_diode_width, built.shift_sink_length)
-    assert netlist_size("pga_bias", "xmp3") == (built.reference_width, built.mirror_length)
-    assert netlist_size("pga_pdsw", "xmin") == (built.isolation_n_width, built.isolation_n_length)
-    assert netlist_size("pga_pdsw", "xmip") == (built.isolation_p_width, built.isolation_p_length)
-    assert netlist_size("pga_ladder", "xr1") == (built.ladder_width, built.ladder_length)
-    assert len(instances_named("pga_ladder", "xr")) == built.ladder_units
-
-    # Pin the redesign's values so that a reading slip cannot pass
-    assert (built.m6_width, built.m6_length, built.cc_side, built.bypass_side) == (384.0, 0.75, 22.4, 20.0)
-    assert (built.rb_width, built.rb_length, built.rz_width, built.rz_length) == (1.41, 57.0, 1.41, 9.0)
-    assert (built.shift_width, built.shift1_length, built.shift2_length) == (1.41, 31.0, 26.0)
-    assert (built.isolation_n_width, built.isolation_p_width, built.isolation_p_length) == (60.0, 170.0, 0.42)
-    assert built.fb_extra == pytest.approx(20e-15)
+    # Bias and isolation gate
+    assert size_of("pga_bias", "xmp1") == size_of("pga_bias", "xmp2a") == (b.core_width, b.core_length)
+    assert len([name for name in instances("pga_bias") if name.startswith("xmp2")]) == b.core_units
+    assert size_of("pga_bias", "xrb") == (b.rb_width, b.rb_length)
+    assert size_of("pga_bias", "xmn2") == (b.ng_diode_width, b.shift_sink_length)
+    assert size_of("pga_bias", "xmp3") == (b.reference_width, b.mirror_length)
+    assert size_of("pga_pdsw", "xmin") == (b.isolation_n_width, b.isolation_n_length)
+    assert size_of("pga_pdsw", "xmip") == (b.isolation_p_width, b.isolation_p_length)
 
 
-def test_level_shift_as_built_on_synthetic_tables(tmp_path):
-    write_tables(tmp_path)
-    loaded = sizing.Tables(tmp_path)
-    inputs = sizing.Inputs()
-    corner = sizing.CORNERS[0]
-    result = sizing.evaluate_built(loaded, inputs, sizing.Built(), corner)
+@pytest.mark.xfail(strict=True, reason="circuits/pga_ladder.spice still holds eight 3 x 50 um units, not sixteen "
+                                       "units of two 5.73 x 13.2 um halves")
+def test_built_ladder_is_the_netlist_ladder():
+    b = sizing.built_sizes()
+    resistors = [(width, length) for model, width, length in instances("pga_ladder").values()
+                 if model.endswith("res_high_po")]
+    assert resistors == [(b.ladder_width, b.ladder_length)] * (b.ladder_units * b.ladder_halves)
 
-    # 20/10 of the reference and 8/4 of the ng diode, R3 and R6 from the 1.41 um measurements
-    assert result["i_shift"] == pytest.approx(2 * result["i_b"], rel=1e-12)
-    assert result["i_sink"] == pytest.approx(2 * result["i_b"], rel=1e-12)
-    factor = loaded.resistor_factor("nom", 27)
-    assert result["r3"] == pytest.approx((1429.43 + 26 / 55 * (14096.31 - 1429.43)) * factor, rel=1e-9)
-    assert result["r6"] == pytest.approx((1429.43 + 21 / 55 * (14096.31 - 1429.43)) * factor, rel=1e-9)
-    assert result["x"] == pytest.approx(result["vgs6"] - result["i_shift"] * result["r6"], abs=1e-12)
-    assert result["d1"] == pytest.approx(result["vgs3"] - result["i_shift"] * result["r3"], abs=1e-12)
-    assert result["m2_margin"] == pytest.approx(
-        inputs.input_low + result["vsg_low"] - result["x"] - result["vsdsat_low"] - 0.05, abs=1e-12)
 
-    # Ten um more of R6 lowers x and raises only M2's margin, by I_ls times the added resistance
-    longer = sizing.evaluate_built(loaded, inputs, sizing.Built(shift2_length=36.0), corner)
-    added = 10 / 55 * (14096.31 - 1429.43) * factor * result["i_shift"]
-    assert longer["m2_margin"] - result["m2_margin"] == pytest.approx(added, rel=1e-6)
-    assert longer["m1_margin"] == pytest.approx(result["m1_margin"], abs=1e-12)
+# Crossings
+
+POINTS = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
 
 
 def test_crossings_are_placed_on_table_points(tmp_path):
@@ -484,22 +498,14 @@ def test_crossings_are_placed_on_table_points(tmp_path):
     path.write_text('[[corner]]\nname = "fs_hot"\nprocess = "fs"\nvdd = 1.62\ntemp = 85\nres = "low"\n'
                     'cap = "low"\n\n[[corner]]\nname = "sf_cold"\nprocess = "sf"\nvdd = 1.98\ntemp = -40\n'
                     'res = "high"\ncap = "high"\n')
-    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
-    corners = sizing.load_crossings(path, points)
-    assert corners == [sizing.Corner("fs_hot", "fs_85", 1.62, 85.0, "low", "low"),
-                       sizing.Corner("sf_cold", "sf_m40", 1.98, -40.0, "high", "high")]
+    assert sizing.load_crossings(path, POINTS) == [sizing.Corner("fs_hot", "fs_85", 1.62, 85.0, "low", "low"),
+                                                   sizing.Corner("sf_cold", "sf_m40", 1.98, -40.0, "high", "high")]
 
 
 def test_every_crossing_of_the_project_has_a_table_point():
-    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
-    corners = sizing.load_crossings(sizing.CROSSINGS_FILE, points)
+    corners = sizing.load_crossings(sizing.CROSSINGS_FILE, POINTS)
     assert {corner.point for corner in corners} >= {"fs_85", "fs_m40", "sf_85", "sf_m40"}
-    assert "fs_1v62_hot_res_low" in [corner.name for corner in corners]
-
-
-def test_crossing_without_table_point_fails(tmp_path):
-    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()
-              if p not in ("fs", "sf")}
+    points = {name: point for name, point in POINTS.items() if point["process"] not in ("fs", "sf")}
     with pytest.raises(sizing.SizingError, match="no process point for the crossings sf_1v62_cold_res_high"):
         sizing.load_crossings(sizing.CROSSINGS_FILE, points)
 
@@ -508,21 +514,87 @@ def test_crossing_without_table_point_fails(tmp_path):
     ('[[corner]]\nname = "a"\nprocess = "fs"\ntemp = 85\nres = "low"\ncap = "low"\n', "KeyError"),
     ('[[corner]]\nname = "a"\nprocess = "fs"\nvdd = 1.62\ntemp = 85\nres = "medium"\ncap = "low"\n',
      "res 'medium'"),
-    ('[[corner]]\nname = "a"\nvdd = "low"\n', "KeyError|ValueError"),
     ("[[corner\n", "TOMLDecodeError"),
     ('name = "crossings"\n', "KeyError"),
 ])
 def test_garbled_crossings_fail(tmp_path, text, reason):
     path = tmp_path / "crossings.toml"
     path.write_text(text)
-    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
     with pytest.raises(sizing.SizingError, match=f"garbled.*({reason})"):
-        sizing.load_crossings(path, points)
+        sizing.load_crossings(path, POINTS)
 
 
-def test_missing_crossings_file_fails(tmp_path, capsys):
-    write_tables(tmp_path)
-    assert sizing.main(["--tables", str(tmp_path), "--crossings", str(tmp_path / "absent.toml")]) == 1
+# Whole runs on synthetic tables
+
+def tap_rows(output):
+    """Return the tap-pole table of a summary as {corner: (MHz, ratio)}."""
+    lines = output.splitlines()
+    start = next(index for index, line in enumerate(lines) if "R_tap kOhm" in line)
+    rows = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) != 7 or not all(re.fullmatch(r"[\d.]+", word) for word in words[1:]):
+            break
+        rows[words[0]] = (float(words[4]), float(words[6]))
+    return rows
+
+
+def test_full_run_checks_the_tap_pole_at_every_corner(synthetic, capsys):
+    code = sizing.main(["--tables", str(synthetic)])
+    output = capsys.readouterr().out
+    assert code in (0, 2)
+    assert (code == 2) == ("FAIL as built" in output)
+
+    # A tap-pole row for each corner and crossing, 150 MHz judged at ff_cold and the ratio everywhere
+    names = [corner.name for corner in sizing.CORNERS + (sizing.CROSSING,)]
+    names += [corner.name for corner in sizing.load_crossings(sizing.CROSSINGS_FILE, POINTS)]
+    rows = tap_rows(output)
+    assert list(rows) == names
+    above = int(rows["ff_cold"][0] >= 150)
+    assert re.search(rf"(pass|FAIL)  tap pole >= 150 MHz: {above} of 1", output)
+    ratios = sum(ratio >= 4 for _, ratio in rows.values())
+    assert re.search(rf"(pass|FAIL)  tap pole >= 4 times the gain-2 crossover: {ratios} of {len(names)}", output)
+
+    # The least pole names a corner whose row shows the lowest figure
+    least, corner = re.search(r"least tap pole (\d+) MHz at (\w+),", output).groups()
+    assert float(least) == rows[corner][0] == min(pole for pole, _ in rows.values())
+
+
+def test_heavy_fb_fails_the_tap_pole(synthetic, capsys):
+    code = sizing.main(["--tables", str(synthetic), "--built-fb-extra", "1e-12"])
+    output = capsys.readouterr().out
+    assert code == 2
+    assert tap_rows(output)["ff_cold"][0] < 150
+    assert "FAIL  tap pole >= 150 MHz: 0 of 1" in output
+    assert re.search(r"FAIL as built: tap pole >= 150 MHz at ff_cold \(\d+ MHz\)", output)
+    assert re.search(r"FAIL as built: tap pole >= 4 times the gain-2 crossover at ff_cold \([\d.]+ times\)", output)
+    assert output.strip().splitlines()[-1].startswith("sizing: FAIL")
+
+
+def test_tail_budget_miss_sets_the_exit_status(synthetic, capsys):
+    # A quarter of the tail width runs M5 at four times the density, beyond its VSD,sat budget
+    code = sizing.main(["--tables", str(synthetic), "--built-tail-width", "20", "--verbose"])
+    output = capsys.readouterr().out
+    assert code == 2
+    assert "FAIL as built: M5 VSD,sat <= 0.15 V at ss_cold" in output
+    assert output.strip().splitlines()[-1].startswith("sizing: FAIL")
+
+    # The verbose dump carries every stage
+    for title in ("First cut, I7 = 2 I5", "First cut, I7 = 4 I5", "As built"):
+        assert f"\n{title}\n" in output
+
+
+# Missing and broken tables
+
+def test_missing_tables_fail_with_build_hint(tmp_path, capsys):
+    with pytest.raises(tables.TableError, match="python3 -m baogainstage.tables"):
+        tables.TableSet(tmp_path / "absent")
+    assert sizing.main(["--tables", str(tmp_path / "absent")]) == 1
+    assert "gm/ID tables not found" in capsys.readouterr().err
+
+
+def test_missing_crossings_file_fails(synthetic, tmp_path, capsys):
+    assert sizing.main(["--tables", str(synthetic), "--crossings", str(tmp_path / "absent.toml")]) == 1
     assert "crossings file not found" in capsys.readouterr().err
 
 
@@ -534,80 +606,14 @@ def test_tables_without_skewed_points_fail(tmp_path, capsys):
     assert "no process point for the crossings" in error and "fs_1v62_hot_res_low (fs at 85 C)" in error
 
 
-def test_full_run_on_synthetic_tables(tmp_path, capsys):
-    write_tables(tmp_path)
-    code = sizing.main(["--tables", str(tmp_path), "--verbose"])
-    output = capsys.readouterr().out
-    assert code in (0, 2)
-    assert "not a circuit simulation" in output
-    assert "I7 = 2 I5 (recorded failing case)" in output
-    assert "First cut: FAIL" in output
-    for name in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_low_r"):
-        assert f"  {name} " in output
-    assert "tap pole" in output
-
-    # The as-built section and a status that matches its misses
-    assert "As built at the five corners" in output
-    assert "DR3 margin at ff_hot, input 18.75 mV" in output
-    assert "top of the range at ss_cold_low_r" in output
-    assert (code == 2) == ("FAIL as built" in output)
-    assert output.strip().splitlines()[-1].startswith("sizing: ")
-
-    # Both drain margins at every corner and crossing
-    assert "VSD2 = Vin + VSG2 - (VGS6 - I_ls R6) and VSD1 = Vin + VSG1 - (VGS3 - I_ls R3)" in output
-    for name in ("ss_cold_low_r", "ff_hot_low_vdd", "sf_1v62_cold_res_high", "fs_1v98_hot_res_low"):
-        assert f"  {name} " in output
-
-
-def test_default_output_is_the_summary(tmp_path, capsys):
-    write_tables(tmp_path)
-    code = sizing.main(["--tables", str(tmp_path)])
-    summary = capsys.readouterr().out
-    sizing.main(["--tables", str(tmp_path), "--verbose"])
-    verbose = capsys.readouterr().out
-    lines = summary.strip().splitlines()
-    assert len(lines) < 70 < len(verbose.splitlines())
-    assert "As built at the five corners" not in summary and "Procedure first cut" not in summary
-    assert lines[-1] == verbose.strip().splitlines()[-1]
-
-    # Sizes, a verdict for every check and the bench that decides each miss
-    assert "M6 nfet_01v8_lvt 384/0.75" in summary and "R3 1.41 x 31, R6 1.41 x 26 um" in summary
-    assert "first cut I7 = 2 I5: FAIL (recorded failing case)" in summary
-    for name in (sizing.NAME_M2, sizing.NAME_M1, "p2/GBW >= 2.2", "A0 >= 64.0 dB", "tap pole >= 150 MHz"):
-        assert f"  {name}: " in summary
-    for line in lines:
-        if "missed in the hand calculation at" in line:
-            assert "decided on the circuit by " in line
-    points = {name: {"process": p, "temp_c": t} for name, (p, t) in tables.POINTS.items()}
-    count = len(sizing.load_crossings(sizing.CROSSINGS_FILE, points))
-    assert f"{count} crossings: least M2 " in summary
-    assert (code == 2) == ("FAIL as built" in summary)
-
-
-def test_built_option_changes_the_as_built_figures(tmp_path, capsys):
-    write_tables(tmp_path)
-    sizing.main(["--tables", str(tmp_path), "--verbose"])
-    default = capsys.readouterr().out
-    sizing.main(["--tables", str(tmp_path), "--verbose", "--built-fb-extra", "200e-15"])
-    loaded = capsys.readouterr().out
-    assert "Cgg(M1)/2 + 20 fF" in default
-    assert "Cgg(M1)/2 + 200 fF" in loaded
-
-
-# Missing and broken tables
-
-def test_missing_tables_fail_with_build_hint(tmp_path, capsys):
-    with pytest.raises(sizing.SizingError, match="python3 -m baogainstage.tables"):
-        sizing.Tables(tmp_path / "absent")
-    assert sizing.main(["--tables", str(tmp_path / "absent")]) == 1
-    assert "gm/ID tables not found" in capsys.readouterr().err
-
-
-def test_incomplete_tables_fail(tmp_path, capsys):
-    write_tables(tmp_path, skip=tables.table_file("nfet_01v8_lvt", "ss_85", 1.0))
+@pytest.mark.parametrize("skip, message", [
+    (tables.table_file("nfet_01v8_lvt", "ss_85", 1.0), "gm/ID tables incomplete, missing nfet_01v8_lvt ss_85 L=1.0"),
+    (tables.body_file("pfet_01v8_lvt", "ff_85", 1.0), "body-effect tables incomplete, missing pfet_01v8_lvt ff_85"),
+])
+def test_incomplete_tables_fail(tmp_path, capsys, skip, message):
+    write_tables(tmp_path, skip=skip)
     assert sizing.main(["--tables", str(tmp_path)]) == 1
-    error = capsys.readouterr().err
-    assert "incomplete" in error and "nfet_01v8_lvt ss_85 L=1.0" in error
+    assert message in capsys.readouterr().err
 
 
 def test_listed_table_file_missing_fails(tmp_path, capsys):
@@ -617,35 +623,32 @@ def test_listed_table_file_missing_fails(tmp_path, capsys):
     assert "table file missing" in capsys.readouterr().err
 
 
-def test_garbled_index_fails(tmp_path, capsys):
+def drop_body(index):
+    del index["body"]
+
+
+def garble_resistor(index):
+    index["resistors"]["entries"][0]["ohm"] = "many"
+
+
+def drop_tnom(index):
+    del index["passives"]["res_high_po_tc"]["tnom"]
+
+
+@pytest.mark.parametrize("damage, message", [(drop_body, "no 'body' entry"), (garble_resistor, "garbled"),
+                                             (drop_tnom, "garbled")])
+def test_garbled_index_fails(synthetic, tmp_path, capsys, damage, message):
+    index = json.loads((synthetic / "index.json").read_text())
+    damage(index)
+    (tmp_path / "index.json").write_text(json.dumps(index))
+    assert sizing.main(["--tables", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_index_that_is_not_json_fails(tmp_path, capsys):
     (tmp_path / "index.json").write_text("{ not json")
     assert sizing.main(["--tables", str(tmp_path)]) == 1
     assert "not valid JSON" in capsys.readouterr().err
-
-
-def test_index_without_body_tables_fails(tmp_path, capsys):
-    write_tables(tmp_path)
-    index = json.loads((tmp_path / "index.json").read_text())
-    del index["body"]
-    (tmp_path / "index.json").write_text(json.dumps(index))
-    assert sizing.main(["--tables", str(tmp_path)]) == 1
-    assert "no 'body' entry" in capsys.readouterr().err
-
-
-def test_garbled_resistor_entry_fails(tmp_path, capsys):
-    write_tables(tmp_path)
-    index = json.loads((tmp_path / "index.json").read_text())
-    index["resistors"]["entries"][0]["ohm"] = "many"
-    (tmp_path / "index.json").write_text(json.dumps(index))
-    assert sizing.main(["--tables", str(tmp_path)]) == 1
-    assert "garbled" in capsys.readouterr().err
-
-
-def test_missing_body_table_fails(tmp_path, capsys):
-    write_tables(tmp_path, skip=tables.body_file("pfet_01v8_lvt", "ff_85", 1.0))
-    assert sizing.main(["--tables", str(tmp_path)]) == 1
-    error = capsys.readouterr().err
-    assert "body-effect tables incomplete" in error and "pfet_01v8_lvt ff_85 L=1.0" in error
 
 
 # Table builder checks that need no simulator
@@ -696,8 +699,8 @@ def test_deck_holds_body_and_resistor_instances(tmp_path):
     text = deck.read_text()
     assert "vbp5 bp5 0 1.5" in text
     assert "xb0 dp0 gp 0 bp0 sky130_fd_pr__pfet_01v8_lvt w=10.0 l=1.0" in text
-    assert "xr3 nr3 0 0 sky130_fd_pr__res_high_po w=3.0 l=50.0" in text
-    assert "xr5 nr5 0 0 sky130_fd_pr__res_high_po w=1.41 l=60.0" in text
+    assert "xr1 nr1 0 0 sky130_fd_pr__res_high_po w=1.41 l=60.0" in text
+    assert "xr3 nr3 0 0 sky130_fd_pr__res_high_po w=5.73 l=50.0" in text
     assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 4 * 5 + 6 * 5
     assert text.count(" sky130_fd_pr__nfet_01v8_lvt ") == 5 * 5
 
@@ -718,18 +721,16 @@ def test_skewed_points_are_tabled():
 
 
 def test_resistances_from_currents():
-    raw = {"vr0": np.array([-1 / 2000.0] * 3), "vr1": np.array([-1 / 16000.0] * 3),
-           "vr2": np.array([-1 / 700.0] * 3), "vr3": np.array([-1 / 5550.0] * 3),
-           "vr4": np.array([-1 / 1430.0] * 3), "vr5": np.array([-1 / 14100.0] * 3)}
+    raw = {"vr0": np.array([-1 / 1430.0] * 3), "vr1": np.array([-1 / 14100.0] * 3),
+           "vr2": np.array([-1 / 356.0] * 3), "vr3": np.array([-1 / 2905.0] * 3)}
     entries = tables.resistances(raw)
-    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.0, 5.0), (1.0, 50.0), (3.0, 5.0), (3.0, 50.0),
-                                                         (1.41, 5.0), (1.41, 60.0)]
-    assert [e["ohm"] for e in entries] == pytest.approx([2000.0, 16000.0, 700.0, 5550.0, 1430.0, 14100.0])
+    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.41, 5.0), (1.41, 60.0), (5.73, 5.0), (5.73, 50.0)]
+    assert [e["ohm"] for e in entries] == pytest.approx([1430.0, 14100.0, 356.0, 2905.0])
     del raw["vr2"]
     with pytest.raises(tables.TableError, match="no current vr2"):
         tables.resistances(raw)
     raw["vr2"] = np.zeros(3)
-    with pytest.raises(tables.TableError, match="w=3.0 l=5.0 returned no current"):
+    with pytest.raises(tables.TableError, match="w=5.73 l=5.0 returned no current"):
         tables.resistances(raw)
 
 

@@ -133,8 +133,8 @@ pending list:
 
 Other targets: `make tables` and `make sizing` build the gm/ID tables and
 print a summary of the two-stage Miller sizing (`python3 -m
-baogainstage.sizing --verbose` prints every table), `make layout` draws the
-core into build/layout/pga_core.gds, `make sim BENCH=step_g2 CORNER=ss_cold`
+baogainstage.sizing --verbose` prints every figure as well), `make layout`
+draws the core into build/layout/pga_core.gds, `make sim BENCH=step_g2 CORNER=ss_cold`
 runs one bench at one corner, `make crossings` runs the shortest benches at
 the crossings of the specification's ranges, and `make mismatch` runs the
 long mismatch run. `make ctrl` routes pga_ctrl and types its netlist out,
