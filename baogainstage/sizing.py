@@ -32,7 +32,7 @@ FIRST_CUT = {"cc": 1.0e-12, "gbw": 55e6, "pair_gm_id": 10.0, "bias_current": 10e
 
 # Sizes of circuits/, in um, F and V
 # A ladder unit is two res_high_po halves in series. Each half carries its own
-# contact head, so a unit is twice one measured device and not one device of
+# contact head, so a unit is counted as two devices and not as one device of
 # twice the length.
 BUILT = {"pair_width": 32.0, "pair_length": 1.0, "core_width": 8.0, "core_length": 1.0, "core_units": 4,
          "reference_width": 10.0, "tail_width": 80.0, "m7_width": 320.0, "mirror_length": 1.0,
@@ -217,6 +217,8 @@ def load_crossings(path, points):
 def judge(rule, result):
     """Judge one result by one rule; a figure that could not be computed fails."""
     corner = result["corner"]
+    if rule.sense not in (">=", "<="):
+        raise SizingError(f"rule '{rule.name}' has an unknown sense {rule.sense!r}")
     try:
         value = float(result[rule.key])
         limit = float(result[rule.limit] if isinstance(rule.limit, str) else rule.limit)
@@ -407,7 +409,8 @@ def evaluate_built(tables, built, corner):
             "tap_ratio": tap_pole / (gbw / 2), "headroom": m5["vdsat"] + m2_top["vgs"],
             "headroom_limit": corner.vdd - INPUT_HIGH, "vsdsat5": m5["vdsat"], "vdsat6": m6["vdsat"],
             "vsdsat7": m7["vdsat"], "vgs3": m3["vgs"], "d1": d1, "vgs6": m6_bottom["vgs"], "x": x,
-            "vsb_low": m2_low["vsb"], "vsg_low": m2_low["vgs"], "vsdsat_low": m2_low["vdsat"],
+            "vdsat_sink": sink["vdsat"], "vsb_low": m2_low["vsb"], "vsg_low": m2_low["vgs"],
+            "vsdsat_low": m2_low["vdsat"],
             "m1_margin": drain_margin(INPUT_LOW, m2_low["vgs"], d1, m2_low["vdsat"]),
             "m2_margin": drain_margin(INPUT_LOW, m2_low["vgs"], x, m2_low["vdsat"])}
 

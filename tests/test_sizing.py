@@ -158,6 +158,10 @@ def test_figure_that_could_not_be_computed_fails():
     with pytest.raises(sizing.SizingError, match="no figure at tt"):
         sizing.judge(margin, {"corner": CORNER["tt"]})
 
+    # A rule with a garbled sense is refused rather than read as an upper limit
+    with pytest.raises(sizing.SizingError, match="unknown sense '=>'"):
+        sizing.judge(margin._replace(sense="=>"), {"corner": CORNER["tt"], "m2_margin": 0.1})
+
 
 def test_crossings_are_decided_by_the_crossing_benches():
     margin = rule(sizing.NAME_M1)
