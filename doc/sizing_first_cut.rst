@@ -32,7 +32,7 @@ The procedure's own cut
 
 With gm6 = 10 gm1 and I7 = 2 I5, M6 must run at 25 S/A, which is 2.5 times the
 input pair's 10 S/A. The verbose run puts the peak gm/ID of nfet_01v8_lvt at
-L = 1 um and 85 C at 25.3 S/A, so 25 S/A lies in deep weak inversion at best.
+L = 1 um, ss and 85 C at 25.3 S/A, so 25 S/A lies in deep weak inversion at best.
 M6 then needs about 48 nA/um, which makes it about 11,050 um wide with 2.8 pF
 of Cgd6. Because gm1 is sized on Cc + Cgd6 + wiring, that capacitance raises
 gm1 from 356 uS to 1324 uS, and the larger gm1 widens M6 again. C1 ends near
