@@ -483,8 +483,6 @@ def test_built_defaults_are_the_netlist_sizes():
     assert size_of("pga_pdsw", "xmip") == (b.isolation_p_width, b.isolation_p_length)
 
 
-@pytest.mark.xfail(strict=True, reason="circuits/pga_ladder.spice still holds eight 3 x 50 um units, not sixteen "
-                                       "units of two 5.73 x 13.2 um halves")
 def test_built_ladder_is_the_netlist_ladder():
     b = sizing.built_sizes()
     resistors = [(width, length) for model, width, length in instances("pga_ladder").values()
