@@ -9,12 +9,23 @@ xladder vo ref fbs sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss pga_ladde
 xctrl g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vdd vss pga_ctrl
 xctrl_wires g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vss pga_ctrl_wires
 
-* top wiring between the blocks, estimated
+* top wiring between the blocks
+* Each load is at least the drawn macro's own, as layout/top_wiring.py prints
+* it from the macro's extraction less those of the leaf cells.
 cw_fbs fbs vss 5f
 cw_fbx fbx vss 10f
 cw_vo vo vss 30f
 cw_out out vss 20f
-cw_inp inp vss 10f
+cw_inp inp vss 20f
+cw_ref ref vss 20f
 cw_pdo pdo vss 10f
 cw_pdob pdob vss 10f
+cw_sel0 sel0 vss 25f
+cw_sel1 sel1 vss 25f
+cw_sel2 sel2 vss 25f
+cw_sel3 sel3 vss 25f
+cw_selb0 selb0 vss 25f
+cw_selb1 selb1 vss 25f
+cw_selb2 selb2 vss 25f
+cw_selb3 selb3 vss 25f
 .ends pga_top
