@@ -29,14 +29,14 @@ sizing: tables
 	$(PYTHON) -m baogainstage.sizing --tables build/tables
 
 # Run one bench at one corner, for example make sim BENCH=step_g2 CORNER=ss_cold
-sim: layout
+sim: leaves
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off of every configuration
-signoff: macro
+signoff: ctrl layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -53,7 +53,7 @@ check: test sizing signoff pending
 # CROSSING_JOBS crossings at a time; every bench runs, and a miss fails the
 # target once all have run
 CROSSING_JOBS ?= 4
-crossings: layout
+crossings: leaves
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_CORNERS))
 
@@ -65,7 +65,7 @@ crossing-%:
 	done; exit $$status
 
 # Run the long fixed-seed mismatch run of gain_g8 at tt and at the worst crossing
-mismatch: layout
+mismatch: leaves
 	@mkdir -p build/mismatch
 	@set -o pipefail; for corner in $(MISMATCH_CORNERS); do \
 	  echo "== gain_g8 at $$corner, $(MISMATCH_SAMPLES) samples"; \
@@ -108,10 +108,12 @@ plots: layout
 	cp build/plots/model/spec/model/tt/model.step.dat build/plots/step_model.tt.dat
 	$(PYTHON) -m baogainstage.plots --data build/plots --out doc/plots
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py --gds build/layout/baogainstage.gds --out doc/plots/baogainstage_layout.png
 
 # Route pga_ctrl through the stock flow, type its netlist out into build/flow
 # and run the logic benches on the routed gates; the sign-off compares
 # circuits/pga_ctrl.spice with the typed-out file
+CTRL_GDS := build/flow/results/sky130hd/pga_ctrl/base/6_final.gds
 .PHONY: ctrl
 ctrl:
 	flow/run.sh build/flow
@@ -128,22 +130,28 @@ model:
 	openvaf model/baogainstage.va -o build/model/baogainstage.osdi
 
 # Draw the leaf cells from the kit's device generators into build/layout, one
-# Magic run a cell
+# Magic run a cell, and then the whole macro with its LEF abstract
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := pga_core pga_ladder
-.PHONY: layout $(addprefix layout-,$(LAYOUT_CELLS))
-layout: $(addprefix layout-,$(LAYOUT_CELLS))
+LEAF_LAYOUTS := $(addprefix layout-,$(LAYOUT_CELLS))
+.PHONY: layout leaves $(LEAF_LAYOUTS) layout-baogainstage
+layout: layout-baogainstage
+leaves: $(LEAF_LAYOUTS)
 
-$(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
+$(LEAF_LAYOUTS): layout-%:
 	@mkdir -p build/layout
 	@rm -f build/layout/$*.gds
 	@$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; grep '^$*:' build/layout/$*.log
 	@test -s build/layout/$*.gds || { echo "layout: no GDS was written, see build/layout/$*.log" >&2; exit 1; }
 
-# Draw the whole macro from the leaf cells and the routed control block, and
-# write its abstract beside it
-.PHONY: macro
-macro: layout ctrl
+# The macro needs the routed control block only to exist. A copy of the
+# project, as the planted faults use, may carry other file times, and a
+# timestamp rule would route the block again there.
+layout-baogainstage: $(LEAF_LAYOUTS) | $(CTRL_GDS)
 	@rm -f build/layout/baogainstage.gds build/layout/baogainstage.lef
 	@$(MAGIC) layout/baogainstage.tcl < /dev/null > build/layout/baogainstage.log 2>&1; grep '^baogainstage:' build/layout/baogainstage.log
-	@test -f build/layout/baogainstage.gds && test -f build/layout/baogainstage.lef
+	@test -s build/layout/baogainstage.gds && test -s build/layout/baogainstage.lef || \
+	  { echo "layout: no GDS or LEF was written, see build/layout/baogainstage.log" >&2; exit 1; }
+
+$(CTRL_GDS):
+	flow/run.sh build/flow

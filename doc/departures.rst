@@ -56,8 +56,10 @@ schematic unless a row names the first cut.
        85 C (*Isolation PMOS leakage at 1.62 V and 85 C*)
    * - Ladder unit
      - about 5 kOhm, about 3 um wide, >= 150 um2
-     - 3 x 50 um, 5.55 kOhm at tt
-     - the area sets the unit's matching; the tap pole stays above 150 MHz
+     - two 5.73 x 13.2 um halves, 151 um2, 1.64 kOhm at tt, sixteen units
+     - the area sets the unit's matching; the lower value keeps the drawn
+       ladder's own RC off the loop's crossover (*Feedback lag of the drawn
+       ladder*) and the tap pole above 150 MHz
    * - pd drivers
      - kept with dont_touch so that the flow sizes them for the load
      - inv_4 on pdob and inv_8 on pdo, chosen in the RTL and kept; no port

@@ -5,16 +5,19 @@ Before any design work the plan of baogainstage was examined against the
 specification and the locked limits alone, by working failing cases through
 it with hand calculation. Each finding below was folded into the plan, and
 each has a bench, a project row or a planted fault in the sign-off
-configurations (``signoff/baogainstage.toml`` and ``signoff/pga_core.toml``).
+configurations in ``signoff/``, or stands as an open item below.
 Cases 8 and 9 come from a second reading of the plan, also done by hand
 calculation. C1 was found by simulating the first-cut schematic at the skewed
 process corners, and L1 to L6 by a reading of the layout, model and logic
-plan against the first-cut netlists, by hand calculation.
+plan against the first-cut netlists, by hand calculation. N1 and N2 were
+found by running the drawn core's extraction at the five corners, and M1 to
+M4 by a reading of the whole-macro, loop-gain and gain-16 plan, by hand
+calculation and single-transistor operating points.
 
 Figures marked first cut are from the sign-off run of the first-cut schematic.
-The others are from this revision: on the extracted core from the
-``signoff sim`` runs of each bench at the five corners, and at the crossings
-from ``make crossings`` on the schematic (*Crossings of the ranges*).
+The others are from this revision: on the extracted core and ladder from
+``signoff run signoff/baogainstage.toml`` at the five corners, and at the
+crossings from ``make crossings`` (*Crossings of the ranges*).
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +50,7 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
        Cc is 1.0 pF with Rz at 2.35 kOhm on M6's gate.
      - sizing script prints both cuts (``make sizing``, recorded in
        *First cut of the op-amp*); loop_g1 and ac_g8 at every corner
-       (pm_g1 worst 62.9 deg at ff_cold, bw_g8 worst 4.56 MHz at ss_hot).
+       (pm_g1 worst 61.3 deg at ff_cold, bw_g8 worst 4.79 MHz at ss_hot).
        The I7 = 2 I5 cut stays a recorded failing case.
    * - DR3
      - At ff_hot with the input at 18.75 mV, the lvt pair's drain headroom
@@ -59,16 +62,16 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
        shift of C1 now adds 0.13 to 0.2 V at both drains.
      - sizing script prints both margins (+137 mV and +132 mV over the
        50 mV guard at ff_hot); function runs gain 8 from out = 0.15 V to
-       1.35 V at every corner (worst 0.83 % at ff_hot); gain_g8 at ff_hot
-       0.71 %; swing_g8 at every corner (worst 1.37 Vpp).
+       1.35 V at every corner (worst 0.97 % at ff_hot); gain_g8 at ff_hot
+       0.85 %; swing_g8 at every corner (worst 1.36 Vpp).
    * - DR4
      - Gain 2, not gain 1, is the least stable code, because of the pole of
        the tap resistance with the capacitance at fb.
      - serious
-     - Ladder units of 5.55 kOhm (11.1 kOhm at the gain-2 tap), small sense
+     - Ladder units of 1.64 kOhm (6.6 kOhm at the gain-2 tap), small sense
        gates, every code held to 55 deg.
      - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 62.9 deg, gain 1 at ff_cold; gain 2 at least 83.2 deg, so
+       (worst 61.3 deg, gain 1 at ff_cold; gain 2 at least 79.7 deg, so
        gain 1 is the least stable code here); step_g2 prints
        overshoot_pct.
    * - DR5
@@ -92,8 +95,8 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - noise_g8 integrates from 1 Hz to the -3 dB frequency that the same
        deck measures first, with the method of ac_g8.
      - noise_g8 prints band_mhz beside noise_uvrms at every corner. band_mhz
-       equals ac_g8's bw_mhz to the printed digit at all five corners (4.56
-       to 9.27 MHz).
+       equals ac_g8's bw_mhz to the printed digit at all five corners (4.79
+       to 9.96 MHz).
    * - 8
      - The wakeup row could pass an amplifier that never wakes, because it
        settled to the output's own value 5 us later.
@@ -101,7 +104,7 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - Each wake-up is entered from active operation, and out must settle to
        the value recorded in active operation at the same input. A wake-up
        that never reaches it reports its whole window.
-     - wakeup at every corner (worst 0.56 us at ss_cold); measurement tests
+     - wakeup at every corner (worst 0.55 us at ss_cold); measurement tests
        for a reference from an earlier level and for a never-reached
        reference.
    * - 9
@@ -138,13 +141,14 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
      - Each patches the layout script and the schematic line together and
        rebuilds the layout, so that LVS still matches and the extraction
        carries the slip. The fault that moves a model figure is aimed at the
-       ladder, which stays a schematic.
+       ladder, and since the ladder is drawn it patches the ladder's layout
+       script as well (M4).
      - faults check of ``signoff run signoff/baogainstage.toml`` in CI:
        no_startup fails spec:startup (29.9 us at ss_cold) and iso_pmos_on
-       fails spec:hold_droop at four of the five corners (15.0 mV at
-       ss_hot, 9.70 mV at ff_cold). ladder_unit_short, one ladder unit
-       40 um long, moves the fitted beta8 to 0.128 and fails the model's
-       gain error at gain 8 (2.9 % at tt). The layout fault rz_short, Rz
+       fails spec:hold_droop at four of the five corners (14.1 mV at
+       ss_hot, 9.70 mV at the one that holds). ladder_unit_short, one
+       ladder half 5 um long, moves the fitted beta8 to 0.127 and fails the
+       model's gain error at gain 8 (2.34 % at tt, 2.69 % at ff_hot). The layout fault rz_short, Rz
        drawn 7.5 um long, is caught by the LVS of ``signoff/pga_core.toml``.
    * - L2
      - A level shift between M3's drain and the mirror gates alone cannot
@@ -198,3 +202,67 @@ from ``make crossings`` on the schematic (*Crossings of the ranges*).
        rebuilt check of circuits/pga_ctrl.spice; pd_current at ff_hot on the
        routed gates (39.5 nA); the logic testbenches on the routed gates in
        ``make ctrl``.
+   * - N1
+     - The level shift that closed C1 feeds its source and sink currents
+       straight onto d1 and x, where their noise reaches the output like the
+       mirror's. Output noise at gain 8 rose to 392 to 530 uVrms, and the
+       loop crossover per mA of supply fell.
+     - moderate
+     - Open. The shift devices are to run at low gm/ID, or with less
+       current and more resistance, in the loop-gain, noise and offset work.
+     - noise_g8 and supply at every corner (392 to 530 uVrms and 0.43 mA at
+       tt on this revision); the per-device noise table is not written yet.
+   * - N2
+     - The stock flow's routed GDS of pga_ctrl fails DRC on its own, with
+       met3 pin stubs under the minimum area, and Magic reads none of its
+       pin labels.
+     - moderate
+     - The macro's top wires run over every pin stub of pga_ctrl, and the
+       top cell labels every port.
+     - drc and lvs of ``signoff run signoff/baogainstage_macro.toml``
+       (no violation, 171 devices and 8 ports match).
+   * - M1
+     - Loop gain from a longer input pair loads fb and pulls the gain-2 tap
+       pole under four times the crossover.
+     - serious
+     - The ladder's value was lowered to 1.64 kOhm a unit, so the gain-2 tap
+       is 6.6 kOhm, and the sizing script prints the tap pole at every
+       corner and crossing against 150 MHz at ff_cold and four times the
+       gain-2 crossover. Gain from the impedance at x is open, with the
+       loop-gain work.
+     - ``make sizing`` (least tap pole 242 MHz, least ratio 7.8, run of
+       2026-12-25); loop_g1's pm_min over all four codes at every corner
+       (worst 61.3 deg at ff_cold); dc_gain at every corner (57.3 to
+       62.3 dB).
+   * - M2
+     - A half-strip gain-16 tap leaves the gain-16 budget without margin,
+       and the 30-sample row runs at tt only.
+     - serious
+     - The ladder is sixteen equal units of 151 um2, and tap 16 is a whole
+       unit with its node drawn and labelled. The fifth sense gate, the gain-16
+       rows and the 200-sample runs of gain 16 come with the gain-16 step,
+       which is open.
+     - The ladder's netlist test checks sixteen equal units and the depth
+       of every tap, tap 16 included; ``make mismatch`` covers gain 8 only
+       so far.
+   * - M3
+     - The locked ladder row is blind to the drawing: it runs at tt, the
+       kit's mismatch ignores placement, and a C-only extraction carries no
+       metal resistance.
+     - moderate
+     - pga_ladder is extracted with wire resistance, its cross-overs are
+       2 um of met3 and 2 um of met4 in parallel, and a project row holds
+       the tap-8 division to 0.5 % beside the locked 1.5 %, because
+       [limits] holds only the tool's own bars.
+     - ``signoff run signoff/pga_ladder.toml`` with "rc" (SIGNOFF PASS,
+       worst 0.26 % at tt sample 19 over 30 samples).
+   * - M4
+     - The fault that moves a model figure patched only the ladder's
+       schematic, which LVS or the extraction would no longer follow once
+       the ladder is drawn.
+     - moderate
+     - ladder_unit_short patches layout/pga_ladder.tcl and the schematic
+       line together (xr12b 5 um long) and rebuilds with ``make layout``.
+     - faults check of ``signoff run signoff/baogainstage.toml``: the fault
+       fails spec:model_gain_error_g8 (2.69 % at ff_hot, all five corners
+       outside).

@@ -48,8 +48,9 @@ Parameters
 
 The model bench (``model``, a command bench of the sign-off) fits every
 parameter at the corner under test from block runs of the cells that the
-sign-off supplies. pga_core is the C-only extraction of the drawn core, and
-pga_ladder and pga_ctrl are schematics. Nothing is cached between runs.
+sign-off supplies. pga_core is the C-only extraction of the drawn core,
+pga_ladder the extraction of the drawn ladder with wire resistance, and
+pga_ctrl the routed netlist. Nothing is cached between runs.
 
 .. list-table::
    :header-rows: 1

@@ -142,9 +142,7 @@ sink at x.
 The script takes the ladder as drawn: 16 equal res_high_po units, each of two
 5.73 x 13.2 um halves in series. Each half carries its own contact head, so a
 unit is counted as two devices and not as one device of twice the length.
-circuits/pga_ladder.spice still holds the earlier eight 3 x 50 um units, so
-the ladder figures below do not describe that netlist, and the test that
-compares the two is marked as an expected failure until it is redrawn.
+A test compares these sizes with circuits/pga_ladder.spice.
 
 The tables measure res_high_po at tt, 27 C, at 5 and 60 um for the 1.41 um
 width and at 5 and 50 um for the 5.73 um width. The script interpolates every

@@ -1,4 +1,4 @@
-"""Layout plot of pga_core."""
+"""Layout plot of a drawn cell."""
 
 import argparse
 import os
