@@ -12,47 +12,54 @@ run them with::
 
    make crossings
 
-The table below comes from that run on this revision, with pga_core from
-its extracted layout, pga_ladder from its schematic and pga_ctrl from its
-routed netlist. It was printed from the run's logs by
-``python3 doc/crossings_table.py`` with the crossings in the order of
-``benches/crossings.toml``. gain_error_g8 also ran its 30 fixed-seed
-mismatch samples at each crossing, and the model bench fitted the model
-afresh at each crossing.
+The table below comes from that run on this revision (2026-12-25), with
+pga_core and pga_ladder from their extracted layouts (the ladder with its
+wire resistance) and pga_ctrl from its routed netlist. It was printed from
+the run's logs by ``python3 doc/crossings_table.py`` with the crossings in
+the order of ``benches/crossings.toml``. gain_error_g8 also ran its 30
+fixed-seed mismatch samples at each crossing, and the model bench fitted the
+model afresh at each crossing.
 
 .. csv-table::
    :header: "Crossing", "bw_g8 (MHz)", "settle_g2 (ns)", "pm_g1 (deg)", "pm_min (deg)", "gain_error_g8 (%)", "worst of 30 samples (%)", "function (%)", "wakeup (us)", "hold_droop (mV)", "startup (us)", "kick (uA)", "ron_max (Ohm)", "swing_g8 (Vpp)", "model bw_error (%)"
 
-   ff_hot_low_vdd, 7.00, 32.4, 66.8, 66.8, 0.67, 0.95, 0.82, 0.358, 4.91, 0.161, 4.6e-06, 61, 1.29, 5.9
-   ss_cold_res_low, 8.05, 37.8, 59.9, 59.9, 0.48, 0.79, 0.51, 0.409, 0.07, 0.263, 1.6e-06, 261, 1.44, 6.3
-   ss_hot_res_low, 7.31, 39.4, 62.8, 62.8, 0.57, 0.87, 0.66, 0.377, 0.15, 0.195, 2.9e-06, 105, 1.33, 6.6
-   ff_cold_res_high, 5.74, 34.5, 72.4, 72.4, 0.48, 0.77, 0.50, 0.430, 0.41, 0.212, 2.0e-06, 33, 1.80, 5.4
-   ff_hot_res_high, 4.85, 44.0, 77.4, 77.4, 0.63, 0.92, 0.70, 0.418, 4.50, 0.153, 6.4e-06, 39, 1.70, 5.4
-   sf_1v62_cold_res_high, 4.85, 46.4, 71.7, 71.7, 0.50, 0.81, 0.52, 0.579, 0.07, 0.342, 1.6e-06, 166, 1.45, 5.5
-   sf_1v62_cold_res_low, 7.86, 37.5, 61.2, 61.2, 0.49, 0.80, 0.51, 0.419, 0.07, 0.272, 1.6e-06, 166, 1.44, 5.9
-   sf_1v62_hot_res_high, 4.46, 39.4, 75.2, 75.2, 0.61, 0.91, 0.66, 0.504, 4.91, 0.239, 5.6e-06, 87, 1.37, 5.7
-   sf_1v62_hot_res_low, 7.10, 33.0, 64.7, 64.7, 0.67, 0.98, 0.75, 0.374, 4.92, 0.197, 5.4e-06, 87, 1.33, 6.3
-   sf_1v98_cold_res_high, 5.47, 34.0, 71.9, 71.9, 0.46, 0.76, 0.48, 0.479, 0.92, 0.256, 2.0e-06, 50, 1.81, 5.4
-   sf_1v98_cold_res_low, 8.80, 31.4, 61.8, 61.8, 0.45, 0.76, 0.47, 0.340, 0.92, 0.198, 2.0e-06, 50, 1.80, 6.0
-   sf_1v98_hot_res_high, 4.80, 40.3, 76.2, 76.2, 0.59, 0.90, 0.64, 0.440, 5.15, 0.181, 7.6e-06, 50, 1.72, 5.6
-   sf_1v98_hot_res_low, 7.59, 30.9, 66.0, 66.0, 0.66, 0.98, 0.73, 0.321, 5.12, 0.147, 6.9e-06, 50, 1.68, 6.2
-   fs_1v62_cold_res_high, 5.04, 41.1, 73.3, 73.3, 0.60, 0.86, 0.65, 0.337, 0.61, 0.263, 1.6e-06, 86, 1.43, 5.7
-   fs_1v62_cold_res_low, 8.14, 34.5, 62.7, 62.7, 0.60, 0.85, 0.65, 0.374, 0.61, 0.207, 1.6e-06, 86, 1.41, 6.4
-   fs_1v62_hot_res_high, 4.21, 57.7, 76.1, 76.1, 0.63, 0.96, 0.85, 0.539, 2.16, 0.191, 2.8e-06, 72, 1.31, 4.5
-   fs_1v62_hot_res_low, 6.62, 37.9, 65.3, 65.3, 0.52, 0.88, 0.82, 0.396, 1.44, 0.158, 2.7e-06, 72, 1.27, 5.0
-   fs_1v98_cold_res_high, 5.74, 36.6, 72.0, 72.0, 0.51, 0.78, 0.53, 0.429, 0.59, 0.200, 2.0e-06, 38, 1.80, 5.5
-   fs_1v98_cold_res_low, 9.27, 28.8, 62.4, 62.4, 0.50, 0.78, 0.54, 0.303, 0.59, 0.152, 2.0e-06, 38, 1.78, 6.5
-   fs_1v98_hot_res_high, 4.80, 49.3, 76.3, 76.3, 0.58, 0.83, 0.70, 0.444, 0.97, 0.148, 3.5e-06, 43, 1.69, 5.0
-   fs_1v98_hot_res_low, 7.55, 27.7, 66.2, 66.2, 0.56, 0.81, 0.73, 0.324, 0.97, 0.118, 3.3e-06, 43, 1.64, 5.8
+   ff_hot_low_vdd, 7.37, 44.8, 65.3, 65.3, 0.81, 1.01, 0.96, 0.349, 5.34, 0.162, 4.6e-06, 61, 1.29, 10.9
+   ss_cold_res_low, 8.55, 52.0, 58.3, 58.3, 0.59, 0.80, 0.61, 0.402, 0.07, 0.263, 1.6e-06, 261, 1.43, 12.0
+   ss_hot_res_low, 7.73, 44.0, 61.2, 61.2, 0.69, 0.89, 0.77, 0.369, 0.14, 0.198, 2.9e-06, 105, 1.33, 11.9
+   ff_cold_res_high, 6.12, 36.8, 71.1, 71.1, 0.57, 0.77, 0.59, 0.418, 0.51, 0.212, 2.0e-06, 33, 1.80, 11.5
+   ff_hot_res_high, 5.12, 46.6, 76.0, 76.0, 0.75, 0.93, 0.82, 0.406, 4.53, 0.154, 6.4e-06, 39, 1.69, 10.6
+   sf_1v62_cold_res_high, 5.11, 48.7, 70.0, 70.0, 0.62, 0.84, 0.64, 0.567, 0.07, 0.343, 1.6e-06, 166, 1.45, 10.6
+   sf_1v62_cold_res_low, 8.33, 50.8, 59.5, 59.5, 0.60, 0.82, 0.62, 0.412, 0.07, 0.273, 1.6e-06, 166, 1.44, 11.5
+   sf_1v62_hot_res_high, 4.68, 52.0, 73.7, 73.7, 0.74, 0.93, 0.79, 0.492, 4.96, 0.240, 5.6e-06, 87, 1.36, 10.4
+   sf_1v62_hot_res_low, 7.49, 46.0, 63.2, 63.2, 0.80, 0.99, 0.89, 0.366, 4.92, 0.197, 5.4e-06, 87, 1.32, 11.4
+   sf_1v98_cold_res_high, 5.81, 41.0, 70.4, 70.4, 0.56, 0.77, 0.57, 0.467, 0.30, 0.257, 2.0e-06, 50, 1.80, 11.2
+   sf_1v98_cold_res_low, 9.42, 44.9, 60.1, 60.1, 0.54, 0.76, 0.43, 0.332, 0.30, 0.199, 2.0e-06, 50, 1.79, 12.3
+   sf_1v98_hot_res_high, 5.06, 48.1, 74.7, 74.7, 0.71, 0.90, 0.75, 0.427, 5.30, 0.183, 7.6e-06, 50, 1.71, 10.8
+   sf_1v98_hot_res_low, 8.04, 42.6, 64.5, 64.5, 0.79, 0.97, 0.86, 0.312, 5.32, 0.147, 6.9e-06, 50, 1.67, 11.8
+   fs_1v62_cold_res_high, 5.33, 42.1, 71.6, 71.6, 0.70, 0.91, 0.75, 0.505, 0.60, 0.263, 1.6e-06, 86, 1.43, 10.9
+   fs_1v62_cold_res_low, 8.66, 39.2, 61.0, 61.0, 0.69, 0.90, 0.75, 0.366, 0.60, 0.209, 1.6e-06, 86, 1.40, 12.1
+   fs_1v62_hot_res_high, 4.41, 48.8, 74.6, 74.6, 0.74, 1.11, 0.96, 0.526, 2.26, 0.191, 2.8e-06, 72, 1.31, 8.9
+   fs_1v62_hot_res_low, 6.96, 42.8, 63.7, 63.7, 0.64, 1.06, 0.94, 0.387, 1.71, 0.159, 2.7e-06, 72, 1.26, 9.7
+   fs_1v98_cold_res_high, 6.12, 35.3, 70.7, 70.7, 0.59, 0.79, 0.62, 0.414, 0.58, 0.200, 2.0e-06, 38, 1.79, 11.6
+   fs_1v98_cold_res_low, 9.97, 40.6, 60.8, 60.8, 0.58, 0.78, 0.62, 0.294, 0.58, 0.153, 2.0e-06, 38, 1.77, 13.2
+   fs_1v98_hot_res_high, 5.06, 41.9, 74.9, 74.9, 0.68, 0.90, 0.80, 0.432, 0.92, 0.148, 3.5e-06, 43, 1.68, 10.2
+   fs_1v98_hot_res_low, 8.01, 39.6, 64.7, 64.7, 0.67, 0.90, 0.84, 0.315, 0.92, 0.119, 3.3e-06, 43, 1.63, 11.3
 
 Every binding and project row holds at every crossing. The tightest are
-bw_g8 at fs, 1.62 V, 85 C with high resistance (4.21 MHz against 4 MHz),
-pm_g1 at ss with low resistance and -40 C (59.9 deg against 55 deg),
-hold_droop at sf, 1.98 V, 85 C with high resistance (5.15 mV against
-10 mV) and ron_max at ss and -40 C (261 Ohm against 300 Ohm). swing_g8, a
-stretch row, is at least 1.27 Vpp, and the model's bandwidth stays within
-4.5 to 6.6 % of the transistors'. The same run on the schematic before the
-core was drawn gave 4.43 MHz, 59.6 deg and 8.78 mV for the first three.
+bw_g8 at fs, 1.62 V, 85 C with high resistance (4.41 MHz against 4 MHz),
+pm_g1 at ss with low resistance and -40 C (58.3 deg against 55 deg),
+hold_droop at ff, 1.62 V, 85 C (5.34 mV against 10 mV), ron_max at ss and
+-40 C (261 Ohm against 300 Ohm), and the worst of the 30 mismatch samples at
+fs, 1.62 V, 85 C with high resistance (1.11 % against 1.5 %). swing_g8, a
+stretch row, is at least 1.26 Vpp, and the model's bandwidth stays within
+8.9 to 13.2 % of the transistors' (15 % allowed). With the ladder from its
+schematic, the same run gave 4.21 MHz, 59.9 deg, 5.15 mV, 261 Ohm and
+0.98 % for these five, each at its own worst crossing, and 4.5 to 6.6 % for
+the model. The drawn ladder's own RC lags
+the feedback, which lowers the phase margin a little and raises bw_g8, and
+the Verilog-A model has no lag in its feedback factor (*Feedback lag of the
+drawn ladder*). On the schematic before the core was drawn
+the run gave 4.43 MHz, 59.6 deg and 8.78 mV for the first three.
 With the routed logic and before the pdo resistor, hold_droop missed at ff,
 1.62 V, 85 C with low resistance (12.5 mV), as *Hold pedestal with the
 routed drivers* records.
@@ -64,7 +71,7 @@ resistance). The level shift of the pair's drains mends it, as *Input pair
 in triode at fs and 85 C* records. The isolation PMOS was lengthened for its
 leakage at the same crossing (*Isolation PMOS leakage at 1.62 V and 85 C*).
 The first cut's miss of function at ff, 1.62 V, 85 C (1.502 %) is gone with
-the same change (0.82 % in the table above).
+the same change (0.96 % in the table above).
 
 Pair headroom by hand calculation
 ---------------------------------
@@ -74,8 +81,8 @@ VSD - (VSD,sat + 50 mV), with x = VGS6 - I R6 and d1 = VGS3 - I R3, at every
 corner and crossing. At fs, 1.62 V, 85 C the guard is missed by 19 mV (high
 resistance) and 21 mV (low resistance) for M2 and 14 mV and 20 mV for M1.
 The pair is saturated there, with about 30 mV above VSD,sat, and the benches
-that decide it hold: function 0.85 % and 0.82 %, gain_error_g8 0.63 % and
-0.52 %, swing_g8 1.31 Vpp and 1.27 Vpp (the table above). A larger shift was run and not kept,
+that decide it hold: function 0.96 % and 0.94 %, gain_error_g8 0.74 % and
+0.64 %, swing_g8 1.31 Vpp and 1.26 Vpp (the table above). A larger shift was run and not kept,
 because the sink at x then nears its own saturation edge at ff and 85 C
 (runs on the schematic, before the core was drawn):
 
@@ -112,26 +119,33 @@ and at the crossing with the worst gain error of the 30-sample runs (fs,
 
    make mismatch
 
-On this revision, with pga_core from its extracted layout and pga_ctrl from
-its routed netlist:
+On this revision (2026-12-25, ``make mismatch``), with pga_core and
+pga_ladder from their extracted layouts and pga_ctrl from its routed netlist:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst gain error at gain 8 (%)
+     - Nominal gain error at gain 8 (%)
+     - Worst gain error of 200 samples (%)
      - Worst sample
      - Offset sigma (mV)
    * - tt
-     - 0.87
-     - 90
-     - 3.01
+     - 0.59
+     - 1.06
+     - 179
+     - 2.92
    * - fs, 1.62 V, 85 C, res and cap high
-     - 1.15
-     - 139
-     - 3.12
+     - 0.74
+     - 1.28
+     - 39
+     - 3.02
 
-The same run on the schematic, before the core was drawn, gave 1.09 % and
-3.17 mV at tt and 1.29 % and 3.27 mV at fs.
+With the ladder from its schematic, the same run gave 0.87 % and 3.01 mV at
+tt and 1.15 % and 3.12 mV at fs; on the schematic before the core was drawn,
+1.09 % and 3.17 mV at tt and 1.29 % and 3.27 mV at fs. The drawn ladder's
+lower resistance loads the output stage harder and lowers the loop gain
+(*Feedback lag of the drawn ladder*), which raises the gain error of every
+corner; the offset sigma is unchanged within the run's spread.
 
 Every sample holds the 1.5 % limit.

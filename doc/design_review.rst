@@ -86,8 +86,9 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - Nothing checked that out is high-impedance in power-down.
      - moderate
      - wakeup holds out at 1.0 V and at 1.35 V before each release.
-     - wakeup at every corner; project row hold_droop (worst 4.6 mV at
-       ff_hot, and 8.8 mV at fs, 1.62 V, 85 C among the crossings); fault
+     - wakeup at every corner; project row hold_droop (worst 4.51 mV at
+       ff_hot in the sign-off, and 5.34 mV at ff, 1.62 V, 85 C among the
+       crossings of ``make crossings``); fault
        ``iso_pmos_on`` fails spec:hold_droop.
    * - DR7
      - Noise was integrated far beyond the gain-8 band.
@@ -115,7 +116,7 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        at ff with high resistance, and at sf and fs (C1). In the first cut
        function missed at ff, 1.62 V, 85 C (1.502 %); with the redesign
        every binding and project row holds at every crossing (function
-       0.81 % there).
+       0.96 % there in ``make crossings`` on the drawn macro).
      - ``make crossings``, recorded in *Crossings of the ranges*; the sizing
        script prints the headroom at the low-resistance crossing.
    * - C1
@@ -129,10 +130,10 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        resistor, and M6 became 384/0.75 um. *Input pair in triode at fs and
        85 C* and *Output driver in triode at out = 0.15 V* record the steps.
      - ``make crossings`` with sf and fs at both supply and temperature
-       ends, passives both ways: every row holds at all 21 crossings
-       (gain_error_g8 worst 0.67 %, function 0.88 %, both at fs, 1.62 V,
-       85 C). The sizing script prints both drain margins at every corner
-       and crossing. The 50 mV guard is missed by 9 to 21 mV at fs, 1.62 V,
+       ends, passives both ways: every row holds at all 21 crossings (at
+       fs, 1.62 V, 85 C with high resistance gain_error_g8 0.74 % and
+       function 0.96 %). The sizing script prints both drain margins at every corner
+       and crossing. The 50 mV guard is missed by 14 to 21 mV at fs, 1.62 V,
        85 C, where the benches above decide.
    * - L1
      - With the core drawn, the planted faults no_startup and iso_pmos_on
@@ -255,7 +256,7 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        the tap-8 division to 0.5 % beside the locked 1.5 %, because
        [limits] holds only the tool's own bars.
      - ``signoff run signoff/pga_ladder.toml`` with "rc" (SIGNOFF PASS,
-       worst 0.26 % at tt sample 19 over 30 samples).
+       worst 0.311 % at tt sample 3 over 30 samples, run of 2026-12-25).
    * - M4
      - The fault that moves a model figure patched only the ladder's
        schematic, which LVS or the extraction would no longer follow once

@@ -4,8 +4,8 @@ Feedback lag of the drawn ladder
 The ladder was first drawn with each half 5.73 um by 23 um, so a unit held
 264 um2 and 2.77 kOhm, and the ladder 44 kOhm. Extracted with its wire
 resistance and placed in the models sign-off, it took the step at gain 2 at
-tt to 22 % overshoot, settle_g2 at ss_hot to 99.8 ns (45.8 ns before the
-ladder was drawn) and bw_g8 up to 5.75 to 12.27 MHz. model_bw_g8 failed at
+tt to 22 % overshoot, settle_g2 at ss_hot to 99.8 ns (at worst 45.8 ns, at
+ss_cold, before the ladder was drawn) and bw_g8 up to 5.75 to 12.27 MHz. model_bw_g8 failed at
 25 to 29 % against its 15 %, because the Verilog-A model has no lag in its
 feedback factor. These figures come from `signoff run
 signoff/baogainstage.toml` on the l = 23 um ladder.
