@@ -27,6 +27,8 @@ set core_x [expr {$ladder_x + 118.62 - 51.5}]
 set core_y 1.0
 set width 241.5
 set height [expr {$ladder_y + 72.7 + 1.0}]
+# Heights of the control block's gain and power-down pins, as flow/pins.tcl fixes them
+set ctrl_inputs {g1 20.74 g0 24.82 pd 28.90}
 proc core {x y} { list [expr {$::core_x + $x}] [expr {$::core_y + $y}] }
 proc ctrl {x y} { list [expr {$::ctrl_x + $x}] [expr {$::ctrl_y + $y}] }
 proc ladder {x} { expr {$::ladder_x + $x} }
@@ -157,7 +159,7 @@ dict for {net x_pin} $gate_pin {
 
 # Gain and power-down inputs to the left edge
 step "logic inputs"
-foreach {net y} {g1 20.74 g0 24.82 pd 28.90} {
+foreach {net y} $ctrl_inputs {
     lassign [ctrl 0 $y] - y0
     hwire m3 $y0 0.2 [expr {$ctrl_x + 0.8}] 0.4
 }
@@ -168,16 +170,17 @@ hwire m3 $out_y $x0 [expr {$width - 0.2}] 0.4
 
 # Label the macro's pins at its edges
 step "pins"
-set index 1
-foreach {net layer x y class use} [list \
+set pins [list \
         vdd m5 0.2 $vdd_strap inout power \
         vss m5 0.2 $vss_strap inout ground \
         ref m3 0.2 [dict get $track ref] input analog \
         inp m3 0.2 [dict get $track inp] input analog \
-        out m3 [expr {$width - 0.2}] $out_y output analog \
-        g1 m3 0.2 [expr {$ctrl_y + 20.74}] input signal \
-        g0 m3 0.2 [expr {$ctrl_y + 24.82}] input signal \
-        pd m3 0.2 [expr {$ctrl_y + 28.90}] input signal] {
+        out m3 [expr {$width - 0.2}] $out_y output analog]
+foreach {net y} $ctrl_inputs {
+    lappend pins $net m3 0.2 [lindex [ctrl 0 $y] 1] input signal
+}
+set index 1
+foreach {net layer x y class use} $pins {
     pin $net $layer $x $y $index
     port class $class
     port use $use

@@ -40,18 +40,12 @@ def main(argv=None):
             print(f"top_wiring: {path} does not exist", file=sys.stderr)
             return 1
 
-    # Sum the macro and its leaves
+    # Sum the macro, and its leaves with the control block's routed wires
     macro = net_capacitance(arguments.macro)
     leaves = defaultdict(float)
-    for path in arguments.leaves:
+    for path in [*arguments.leaves, arguments.wires]:
         for net, value in net_capacitance(path).items():
             leaves[net] += value
-
-    # Add the control block's routed wires
-    for line in Path(arguments.wires).read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("cw_"):
-            leaves[words[1]] += float(words[3].rstrip("f"))
 
     print(f"{'net':6s} {'macro fF':>9s} {'leaves fF':>10s} {'top fF':>8s}")
     for net in NETS:
