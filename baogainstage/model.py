@@ -23,6 +23,7 @@ NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)|failed|doanalyses|no convergenc
 # tap ratios of codes 00 to 11, selected by sel0 to sel3
 CODES = ("beta1", "beta2", "beta4", "beta8")
 ASYMPTOTE_TOLERANCE = 0.02
+FEEDBACK_FIT_HZ = 10e6
 SLEW_GRID_S = 0.1e-9
 SLEW_SPAN_S = 1e-9
 RUN_MINUTES = 20
@@ -100,6 +101,14 @@ def bench_body(bench):
 
 # block runs
 
+# supplies, a 0.1 V input through 1 kOhm with AC on it, and the 2 pF load
+GAIN8_DRIVE = """vvdd vdd 0 {vdd}
+vvss vss 0 0
+vsrc src 0 dc 0.1 ac 1
+rsrc src inp 1k
+cload out 0 2p
+"""
+
 OPEN_LOOP = """
 .include $ROOT/circuits/pga_top.spice
 
@@ -107,12 +116,7 @@ OPEN_LOOP = """
 xdut vdd vss 0 inp out vdd vdd 0 fbs fbx pga_top
 lbreak fbs fbx 1e9
 cbreak fbx 0 1
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vsrc src 0 dc 0.1 ac 1
-rsrc src inp 1k
-cload out 0 2p
-
+""" + GAIN8_DRIVE + """
 .control
 set num_threads=1
 op
@@ -124,6 +128,24 @@ let gain_im = imag(v(xdut.vo)/v(inp))
 set wr_singlescale
 set wr_vecnames
 wrdata open_loop.dat gain_re gain_im
+.endc
+.end
+"""
+
+FEEDBACK = """
+.include $ROOT/circuits/pga_top.spice
+
+* gain 8 in closed loop, fb over vo through the tap and the load at fb
+xdut vdd vss 0 inp out vdd vdd 0 fb fb pga_top
+""" + GAIN8_DRIVE + """
+.control
+set num_threads=1
+ac dec 100 10 100meg
+let beta_re = real(v(fb)/v(xdut.vo))
+let beta_im = imag(v(fb)/v(xdut.vo))
+set wr_singlescale
+set wr_vecnames
+wrdata feedback.dat beta_re beta_im
 .endc
 .end
 """
@@ -285,6 +307,24 @@ def fit_open_loop(path):
             "pm_deg": 180 + math.degrees(phase_unity)}
 
 
+def fit_feedback(path):
+    """The pole of fb over vo, from its phase at FEEDBACK_FIT_HZ."""
+    waveform = read_wrdata(path)
+    frequency = waveform.scale
+    beta = waveform.column("beta_re") + 1j * waveform.column("beta_im")
+    if frequency.size < 10 or not frequency[0] < FEEDBACK_FIT_HZ < frequency[-1]:
+        raise ModelError(f"{path}: the sweep must cover {FEEDBACK_FIT_HZ:g} Hz")
+    if not 0 < beta[0].real <= 1:
+        raise ModelError(f"{path}: fb over vo is {beta[0].real:.3g} at {frequency[0]:.3g} Hz")
+
+    # one pole gives a lag of atan(f/pfb)
+    lag = -float(np.interp(FEEDBACK_FIT_HZ, frequency, np.unwrap(np.angle(beta))))
+    if not 0 < lag < math.pi / 4:
+        raise ModelError(f"{path}: fb lags vo by {math.degrees(lag):.2f} deg at "
+                         f"{FEEDBACK_FIT_HZ:g} Hz, not one distant pole")
+    return FEEDBACK_FIT_HZ / math.tan(lag)
+
+
 def peak_slew(path):
     """The smaller of the steepest rise and the steepest fall of out, in V/us."""
     waveform = read_wrdata(path)
@@ -376,6 +416,8 @@ def fit(folder):
         raise ModelError(f"limits: vlo {vlo:.3g} V is not below vhi {vhi:.3g} V")
     betas = wanted(run_ngspice(transistor_deck(folder, "ladder", ladder_body()), folder),
                    list(CODES), "ladder")
+    run_ngspice(transistor_deck(folder, "feedback", FEEDBACK), folder)
+    pfb = fit_feedback(folder / "feedback.dat")
     device = compensation_device(netlist)
     (cc_pf,) = wanted(run_ngspice(
         transistor_deck(folder, "capacitor", CAPACITOR.replace("{device}", device)), folder),
@@ -388,7 +430,7 @@ def fit(folder):
 
     parameters = {"a0": open_loop["a0"], "gbw": open_loop["gbw"], "p2": open_loop["p2"],
                   "i5": i5, "cc": cc_pf * 1e-12, "vos": vos_mv * 1e-3,
-                  "vlo": vlo, "vhi": vhi}
+                  "vlo": vlo, "vhi": vhi, "pfb": pfb}
     parameters.update(zip(CODES, betas))
     (folder / "model_parameters.txt").write_text(model_card(parameters))
     print(f"model: wrote {folder / 'model_parameters.txt'}", file=sys.stderr)
@@ -404,6 +446,7 @@ def fit(folder):
         "vos_mv": vos_mv,
         "vlo_v": vlo,
         "vhi_v": vhi,
+        "pfb_mhz": pfb / 1e6,
     }
     figures.update(zip(CODES, betas))
     return parameters, figures

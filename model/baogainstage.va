@@ -9,7 +9,7 @@
 module baogainstage(vdd, vss, ref, inp, out, g1, g0, pd);
     inout vdd, vss, ref, inp, out, g1, g0, pd;
     electrical vdd, vss, ref, inp, out, g1, g0, pd;
-    electrical n1, vo;
+    electrical n1, vo, vlag;
 
     // op-amp, fitted from the transistors at one corner
     parameter real a0 = 1000 from (1:inf);
@@ -27,6 +27,9 @@ module baogainstage(vdd, vss, ref, inp, out, g1, g0, pd);
     parameter real beta4 = 0.25 from (0:1];
     parameter real beta8 = 0.125 from (0:1];
 
+    // lag of the feedback, the tap's resistance into the capacitance at fb
+    parameter real pfb = 1e15 from (0:inf);
+
     // output gate and logic
     parameter real rout = 1 from (0:inf);
     parameter real roff = 1e9 from (0:inf);
@@ -34,7 +37,7 @@ module baogainstage(vdd, vss, ref, inp, out, g1, g0, pd);
     parameter real vknee = 0.01 from (0:inf);
     parameter real gclamp = 1e-3 from (0:inf);
 
-    real gm1, r1, vmid, g2, c2;
+    real gm1, r1, vmid, g2, c2, glag;
     real b1, b0, on, beta, vfb, vid, vn1, over, under, vlimit, gout;
 
     analog function real high;
@@ -56,10 +59,12 @@ module baogainstage(vdd, vss, ref, inp, out, g1, g0, pd);
         b0 = high(V(g0, vss), V(vdd, vss), vlogic);
         on = 1 - high(V(pd, vss), V(vdd, vss), vlogic);
 
-        // feedback factor of the selected tap
+        // feedback factor of the selected tap, seen through its lag
         beta = (1 - b1) * (1 - b0) * beta1 + (1 - b1) * b0 * beta2
              + b1 * (1 - b0) * beta4 + b1 * b0 * beta8;
-        vfb = V(ref, vss) + beta * (V(vo, vss) - V(ref, vss));
+        glag = 1e-3;
+        I(vlag, vss) <+ glag * (V(vlag, vss) - V(vo, vss)) + glag / (`M_TWO_PI * pfb) * ddt(V(vlag, vss));
+        vfb = V(ref, vss) + beta * (V(vlag, vss) - V(ref, vss));
         vid = V(inp, vss) + vos - vfb;
 
         // integrator node, clamped at the output limits to avoid windup

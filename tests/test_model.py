@@ -21,6 +21,13 @@ def write_open_loop(path, a0, gbw, p2, zero=None):
     path.write_text("frequency gain_re gain_im\n" + rows)
 
 
+def write_feedback(path, beta, pole, stop=100e6):
+    frequency = np.logspace(1, math.log10(stop), 701)
+    ratio = beta / (1 + 2j * math.pi * frequency / (2 * math.pi * pole))
+    rows = "".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}\n" for f, r in zip(frequency, ratio))
+    path.write_text("frequency beta_re beta_im\n" + rows)
+
+
 def write_slew(path, rise, fall):
     time = np.arange(0, 1e-6, 0.1e-9)
     out = np.full(time.size, 0.15)
@@ -68,6 +75,21 @@ def test_a_garbled_open_loop_file_fails(tmp_path):
     (tmp_path / "open.dat").write_text("frequency gain_re gain_im\n10 1.0 x\n")
     with pytest.raises(WaveformError):
         model.fit_open_loop(tmp_path / "open.dat")
+
+
+def test_feedback_pole_is_recovered(tmp_path):
+    write_feedback(tmp_path / "feedback.dat", 0.125, 45e6)
+    assert model.fit_feedback(tmp_path / "feedback.dat") == pytest.approx(45e6, rel=1e-3)
+    write_feedback(tmp_path / "feedback.dat", 0.125, 90e6)
+    assert model.fit_feedback(tmp_path / "feedback.dat") == pytest.approx(90e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("beta, pole, stop", [(0.125, -45e6, 100e6), (0.125, 1e6, 100e6),
+                                               (0.125, 45e6, 5e6), (-0.125, 45e6, 100e6)])
+def test_a_lead_a_near_pole_a_short_sweep_or_a_bad_ratio_fails(tmp_path, beta, pole, stop):
+    write_feedback(tmp_path / "feedback.dat", beta, pole, stop)
+    with pytest.raises(model.ModelError):
+        model.fit_feedback(tmp_path / "feedback.dat")
 
 
 @pytest.mark.parametrize("rise, fall", [(40, 60), (60, 40)])
