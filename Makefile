@@ -8,10 +8,10 @@ CONFIG := signoff/baogainstage.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
-CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8 model
+CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8 noise_g8 supply model
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | grep -v '^crossings$$')
 MISMATCH_SAMPLES := 200
-MISMATCH_CORNERS := tt fs_1v62_hot_res_high
+MISMATCH_CORNERS := tt fs_1v62_hot_res_low fs_1v62_hot_res_high
 
 .PHONY: setup tables sizing sim test signoff check crossings mismatch pins pending plots
 
@@ -56,10 +56,10 @@ check: test sizing signoff pins pending
 # Run the shortest benches once at the crossings of the specification's ranges,
 # CROSSING_JOBS crossings at a time; every bench runs, and a miss fails the
 # target once all have run
-CROSSING_JOBS ?= 4
+CROSSING_JOBS ?= 6
 crossings: leaves
 	@mkdir -p build/crossings
-	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_CORNERS))
+	@$(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_CORNERS))
 
 crossing-%:
 	@status=0; for bench in $(CROSSING_BENCHES); do \
@@ -68,7 +68,7 @@ crossing-%:
 	  grep -v '^Not a sign-off' build/crossings/$$bench.$*.log | sed "s/^/$*: /"; \
 	done; exit $$status
 
-# Run the long fixed-seed mismatch run of gain_g8 at tt and at the worst crossing
+# Run the long fixed-seed mismatch run of gain_g8 at tt and at the fs, 1.62 V, 85 C crossings
 mismatch: leaves
 	@mkdir -p build/mismatch
 	@set -o pipefail; for corner in $(MISMATCH_CORNERS); do \

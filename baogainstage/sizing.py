@@ -12,12 +12,13 @@ from baogainstage.tables import BUILD_HINT, TableError, TableSet, Unreachable
 
 TWO_PI = 2.0 * math.pi
 CROSSINGS_FILE = Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
-PAIR, LOAD, TAIL, BIAS_N = "pfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8", "nfet_01v8"
+PAIR, LOAD, TAIL = "pfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8"
 
 # Load, ranges and budgets
 CL, WIRING = 2e-12, 30e-15
-INPUT_HIGH, INPUT_LOW, OUTPUT_LOW = 0.5, 0.01875, 0.15
-P2_OVER_GBW_MIN, BW_G8_BUDGET, A0_MIN_DB = 2.2, 4.6e6, 64.0
+INPUT_HIGH, INPUT_LOW, OUTPUT_LOW, OUTPUT_HIGH = 0.5, 0.01875, 0.15, 1.35
+BUDGET_OUTPUT, BUDGET_GAIN = 0.3, 8
+P2_OVER_GBW_MIN, BW_G8_BUDGET, A0_MIN_DB, A0_TARGET_DB = 2.2, 4.6e6, 64.0, 66.0
 M5_VSDSAT_MAX, M6_VDSAT_MAX, M7_VSDSAT_MAX = 0.15, 0.12, 0.2
 DR3_GUARD = 0.05
 TAP_POLE_MIN, TAP_OVER_CROSSOVER = 150e6, 4.0
@@ -34,13 +35,13 @@ FIRST_CUT = {"cc": 1.0e-12, "gbw": 55e6, "pair_gm_id": 10.0, "bias_current": 10e
 # A ladder unit is two res_high_po halves in series. Each half carries its own
 # contact head, so a unit is counted as two devices and not as one device of
 # twice the length.
-BUILT = {"pair_width": 32.0, "pair_length": 1.0, "core_width": 8.0, "core_length": 1.0, "core_units": 4,
-         "reference_width": 10.0, "tail_width": 80.0, "m7_width": 320.0, "mirror_length": 1.0,
-         "load_width": 48.0, "load_length": 2.0, "m6_width": 384.0, "m6_length": 0.75,
-         "shift_source_width": 20.0, "shift_sink_width": 8.0, "shift_sink_length": 2.0, "ng_diode_width": 4.0,
+BUILT = {"pair_width": 72.0, "pair_length": 1.5, "core_width": 8.0, "core_length": 1.0, "core_units": 4,
+         "reference_width": 10.0, "tail_width": 120.0, "m7_width": 320.0, "mirror_length": 1.0,
+         "load_width": 56.0, "load_length": 2.0, "degeneration_width": 2.85, "degeneration_length": 5.3,
+         "m6_width": 384.0, "m6_length": 0.75, "shift_source_width": 52.0, "shift_source_length": 2.0,
          "isolation_n_width": 60.0, "isolation_n_length": 0.15, "isolation_p_width": 170.0,
-         "isolation_p_length": 0.42, "rb_width": 1.41, "rb_length": 57.0, "rz_width": 1.41, "rz_length": 9.0,
-         "shift_width": 1.41, "shift1_length": 31.0, "shift2_length": 26.0, "cc_side": 22.4, "bypass_side": 20.0,
+         "isolation_p_length": 0.42, "rb_width": 1.41, "rb_length": 57.0, "rz_width": 1.41, "rz_length": 6.0,
+         "shift_width": 1.41, "shift1_length": 60.0, "shift2_length": 30.0, "cc_side": 29.0, "bypass_side": 20.0,
          "ladder_width": 5.73, "ladder_length": 13.2, "ladder_halves": 2, "ladder_units": 16, "tap2_units": 8,
          "fb_extra": 20e-15, "input_dc": 0.1}
 
@@ -52,9 +53,15 @@ DECIDED_OUTPUT = ("function at every corner, gain 8 from out = 0.15 V to 1.35 V"
                   "function at the crossing (make crossings), gain 8 from out = 0.15 V to 1.35 V")
 DECIDED_DRAIN = ("function at every corner, gain 8 from out = 0.15 V, and swing_g8",
                  "function, gain_g8 and swing_g8 at the crossing (make crossings)")
+DECIDED_LOAD = ("function at every corner, gain 8 up to out = 1.35 V, and swing_g8",
+                "function, gain_g8 and swing_g8 at the crossing (make crossings)")
+DECIDED_TAP = ("loop_g1, pm_min at every corner", "loop_g1, pm_min at the crossing (make crossings)")
+DECIDED_LOOP = ("loop_g1, dc_gain_db at every corner", "loop_g1, dc_gain_db at the crossing (make crossings)")
 NONE = ("", "")
 NAME_M2 = "M2 drain margin, x = VGS6 - I_ls R6"
-NAME_M1 = "M1 drain margin, d1 = VGS3 - I_ls R3"
+NAME_M1 = "M1 drain margin, d1 = VGS3 + I3 Rs - I_ls R3"
+NAME_M4 = "M4 drain margin, VDS4 = x - I3 Rs at out = 1.35 V"
+NAME_A0 = f"A0 >= {A0_TARGET_DB:g} dB at out = {BUDGET_OUTPUT:g} V, gain {BUDGET_GAIN}"
 
 # Where a rule applies: corner names, or None for every corner and crossing
 FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -64,14 +71,16 @@ VOLT, MILLIVOLT, MEGAHERTZ, RATIO = (1.0, ".3f", " V"), (1e3, "+.0f", " mV"), (1
 # Rules of both cuts and of the design as built
 # A limit given as a name is read from the same result. M5 is held to its
 # budget as built only at low supply and cold, where the top of the range binds.
-# The tap pole is a hard check although loop_g1 also measures the phase
-# margin, because a pole this close to the crossover is a sizing error.
+# The tap pole is a budget rather than a hard check, because the larger pair
+# puts more Cgg on fb and the phase margin that it costs is measured on the
+# circuit by loop_g1 at every code.
 Rule = namedtuple("Rule", "name key sense limit where unit decided stage")
 RULES = [Rule(*row) for row in (
     ("I7 >= I5 (1 + CL/Cc)", "i7", ">=", "i7_needed", ("tt",), (1e6, ".0f", " uA"), NONE, "first cut"),
     (f"p2/GBW >= {P2_OVER_GBW_MIN}", "p2_gbw", ">=", P2_OVER_GBW_MIN, FIVE, RATIO, DECIDED_PM, "both"),
     (f"bw_g8 estimate >= {BW_G8_BUDGET / 1e6} MHz", "bw_g8", ">=", BW_G8_BUDGET, FIVE, MEGAHERTZ, DECIDED_BW, "both"),
-    (f"A0 >= {A0_MIN_DB} dB", "a0_db", ">=", A0_MIN_DB, FIVE, (1.0, ".1f", " dB"), DECIDED_GAIN, "both"),
+    (f"A0 >= {A0_MIN_DB} dB", "a0_db", ">=", A0_MIN_DB, FIVE, (1.0, ".1f", " dB"), DECIDED_GAIN, "first cut"),
+    (NAME_A0, "a0_db", ">=", A0_TARGET_DB, None, (1.0, ".1f", " dB"), DECIDED_LOOP, "as built"),
     (f"top of range VSD,sat5 + VSG <= VDD - {INPUT_HIGH} V", "headroom", "<=", "headroom_limit", CHECKED, VOLT,
      NONE, "both"),
     (f"M5 VSD,sat <= {M5_VSDSAT_MAX} V", "vsdsat5", "<=", M5_VSDSAT_MAX, CHECKED, VOLT, NONE, "first cut"),
@@ -82,10 +91,11 @@ RULES = [Rule(*row) for row in (
     (f"M7 VSD,sat <= {M7_VSDSAT_MAX} V", "vsdsat7", "<=", M7_VSDSAT_MAX, CHECKED, VOLT, DECIDED_OUTPUT, "both"),
     (NAME_M2, "m2_margin", ">=", 0.0, None, MILLIVOLT, DECIDED_DRAIN, "as built"),
     (NAME_M1, "m1_margin", ">=", 0.0, None, MILLIVOLT, DECIDED_DRAIN, "as built"),
+    (NAME_M4, "m4_margin", ">=", 0.0, None, MILLIVOLT, DECIDED_LOAD, "as built"),
     (f"tap pole >= {TAP_POLE_MIN / 1e6:.0f} MHz", "tap_pole", ">=", TAP_POLE_MIN, ("ff_cold",), (1e-6, ".0f", " MHz"),
-     NONE, "both"),
+     DECIDED_TAP, "both"),
     (f"tap pole >= {TAP_OVER_CROSSOVER:g} times the gain-2 crossover", "tap_ratio", ">=", TAP_OVER_CROSSOVER, None,
-     (1.0, ".1f", " times"), NONE, "both"),
+     (1.0, ".1f", " times"), DECIDED_TAP, "both"),
 )]
 Check = namedtuple("Check", "corner name ok decided_by figure", defaults=("", ""))
 Corner = namedtuple("Corner", "name point vdd temp res cap")
@@ -123,6 +133,49 @@ def shifted_drain(vgs_gate, current, resistance):
 def drain_margin(vin, vsg, drain, vsdsat, guard=DR3_GUARD):
     """Return VSD - (VSD,sat + guard) of a pair device with VSD = Vin + VSG - drain."""
     return (vin + vsg - drain) - (vsdsat + guard)
+
+
+def check_degeneration(current, degeneration):
+    if not (math.isfinite(current) and current > 0 and math.isfinite(degeneration) and degeneration >= 0):
+        raise SizingError(f"source degeneration needs a positive current and a resistance of at least 0, got "
+                          f"{current!r} A and {degeneration!r} Ohm")
+
+
+def diode_drain(vgs, current, degeneration, shift_current, shift_resistance):
+    """Return the drain of a diode with Rs in its source and its gate one level shift above the drain."""
+    check_degeneration(current, degeneration)
+    if not math.isfinite(vgs):
+        raise SizingError(f"diode drain needs a finite VGS, got {vgs!r} V")
+    return shifted_drain(vgs + current * degeneration, shift_current, shift_resistance)
+
+
+def degenerated_margin(drain, current, degeneration, vdsat, guard=DR3_GUARD):
+    """Return VDS - (VDS,sat + guard) of an NMOS whose source sits I Rs above vss."""
+    check_degeneration(current, degeneration)
+    return (drain - current * degeneration) - (vdsat + guard)
+
+
+def degenerated_gds(gds, gm, degeneration):
+    """Return the output conductance of a device with Rs in its source, gds/(1 + gm Rs)."""
+    if not (math.isfinite(gds) and gds > 0 and math.isfinite(gm) and gm > 0 and math.isfinite(degeneration)
+            and degeneration >= 0):
+        raise SizingError(f"degenerated output needs positive gm and gds and Rs of at least 0, got gm {gm!r} S, "
+                          f"gds {gds!r} S and Rs {degeneration!r} Ohm")
+    return gds / (1.0 + gm * degeneration)
+
+
+def node_gain(gm, conductances):
+    """Return the total conductance on a node and the gain gm/G into it."""
+    try:
+        parts = [float(value) for value in conductances]
+        gm = float(gm)
+    except (TypeError, ValueError):
+        raise SizingError(f"conductance budget needs numbers, got gm {gm!r} and {conductances!r}")
+    if not parts or not all(math.isfinite(value) and value > 0 for value in parts + [gm]):
+        raise SizingError(f"conductance budget needs a positive gm and positive conductances, got gm {gm!r} "
+                          f"and {parts!r}")
+    total = math.fsum(parts)
+    return total, gm / total
 
 
 def worst_margin(margins):
@@ -338,21 +391,26 @@ def built_sizes(**changes):
 
 def evaluate_built(tables, built, corner):
     """Evaluate the netlist sizes at one corner."""
-    core, load, m6_table, mirror, sink_table = (tables.device(kind, corner.point, length) for kind, length in (
+    core, load, m6_table, mirror, shift_table = (tables.device(kind, corner.point, length) for kind, length in (
         (PAIR, built.core_length), (LOAD, built.load_length), (LOAD, built.m6_length), (TAIL, built.mirror_length),
-        (BIAS_N, built.shift_sink_length)))
+        (TAIL, built.shift_source_length)))
     body = tables.device(PAIR, corner.point, built.pair_length, body=True)
 
     def resistor(width, length):
         return tables.resistance(width, length, corner.res, corner.temp)
 
-    # Solve the bias core and scale the mirrors by width
+    # Solve the bias core and scale the mirrors of the reference's length by width
     r_b = resistor(built.rb_width, built.rb_length)
     i_b = core_current(core, built.core_width, built.core_units, r_b)
     i5, i7 = i_b * built.tail_width / built.reference_width, i_b * built.m7_width / built.reference_width
-    i_shift = i_b * built.shift_source_width / built.reference_width
-    i_sink = i_b * built.shift_sink_width / built.ng_diode_width
     density = i5 / 2 / built.pair_width
+
+    # Copy the reference's VSG, taken at its own drain, onto the longer shift sources
+    reference = i_b / built.reference_width
+    vsg_reference = mirror.by_density(reference, mirror.by_density(reference, VDS_M7)["vgs"])["vgs"]
+    source = shift_table.by_vgs(vsg_reference, VDS_M7)
+    i_shift = source["id_w"] * built.shift_source_width
+    i3 = i5 / 2 + i_shift
 
     # Look up the pair with its body effect at three inputs, the others at VSB = 0
     m2 = pair_point(body, density, VDS_PAIR, corner.vdd, built.input_dc)
@@ -360,59 +418,83 @@ def evaluate_built(tables, built, corner):
         raise SizingError(f"as built at {corner.name}: {m2['error']}")
     m2_top = pair_point(body, density, VDS_PAIR, corner.vdd, INPUT_HIGH)
     m2_low = pair_point(body, density, VDS_LOW, corner.vdd, INPUT_LOW)
-    m6, m6_bottom = (m6_table.by_density(i7 / built.m6_width, vds) for vds in (VDS_M6, OUTPUT_LOW))
-
-    # Take M4 and the x-side sink at x, one shift below M6's gate, because the sink's gds is steep there
-    r3, r6 = resistor(built.shift_width, built.shift1_length), resistor(built.shift_width, built.shift2_length)
-    x_middle = shifted_drain(m6["vgs"], i_shift, r6)
-    m4 = load.by_density(i5 / 2 / built.load_width, x_middle)
-    source = mirror.by_density(i_shift / built.shift_source_width, VDS_M7)
-    sink = sink_table.by_density(i_sink / built.shift_sink_width, x_middle)
+    m6_at = {vds: m6_table.by_density(i7 / built.m6_width, vds)
+             for vds in (VDS_M6, OUTPUT_LOW, BUDGET_OUTPUT, OUTPUT_HIGH)}
+    m6 = m6_at[VDS_M6]
 
     # Take M5 at the VSD that the top of the input range leaves it, since it sits in triode at 0.2 V
     vsd5 = VDS_TAIL if "error" in m2_top else max(VDS_TAIL, corner.vdd - INPUT_HIGH - m2_top["vgs"])
     m5 = mirror.by_density(i5 / built.tail_width, vsd5)
     m7 = mirror.by_density(i7 / built.m7_width, VDS_M7)
 
-    # Work out the small-signal figures, with the whole ladder on vo
+    # Place d1 one shift below mg, M3 looked up again at its own drain
+    # M3 and M4 are taken at VSB = 0 although their sources sit I3 Rs above vss,
+    # so VGS3 reads about 10 mV low.
+    r3, r6 = resistor(built.shift_width, built.shift1_length), resistor(built.shift_width, built.shift2_length)
+    rs = resistor(built.degeneration_width, built.degeneration_length)
+    m3 = load.by_density(i3 / built.load_width, VDS_LOAD)
+    m3 = load.by_density(i3 / built.load_width, diode_drain(m3["vgs"], i3, rs, i_shift, r3) - i3 * rs)
+    d1 = diode_drain(m3["vgs"], i3, rs, i_shift, r3)
+
+    # Place x one shift below M6's gate at the bottom, the budget point and the top of the range
+    # The tables stop at VDS = 0.9 V, so M6 at out = 1.35 V and M7 at out = 0.3 V
+    # are taken at 0.9 V. x_top then reads a few mV high and M7's gds a few uS high.
+    x, x_budget, x_top = (shifted_drain(m6_at[vds]["vgs"], i_shift, r6)
+                          for vds in (OUTPUT_LOW, BUDGET_OUTPUT, OUTPUT_HIGH))
+    m4_top = load.by_density(i3 / built.load_width, x_top - i3 * rs)
+
+    # Budget the conductances at x and vo with out at the bottom of gain_g8's sweep
+    vin = BUDGET_OUTPUT / BUDGET_GAIN
+    m2_budget = pair_point(body, density, VDS_PAIR, corner.vdd, vin)
+    if "error" not in m2_budget:
+        m2_budget = pair_point(body, density, vin + m2_budget["vgs"] - x_budget, corner.vdd, vin)
+    m4 = load.by_density(i3 / built.load_width, x_budget - i3 * rs)
+    m6_budget = m6_at[BUDGET_OUTPUT]
     r_unit = built.ladder_halves * resistor(built.ladder_width, built.ladder_length)
+    budget = {"g_pair": m2_budget["gds"] * built.pair_width, "gm1_budget": m2_budget["gm"] * built.pair_width,
+              "g_m4": m4["gds"] * built.load_width, "gm_rs": m4["gm"] * built.load_width * rs,
+              "g_source": source["gds"] * built.shift_source_width, "g_m6": m6_budget["gds"] * built.m6_width,
+              "g_m7": m7["gds"] * built.m7_width, "g_ladder": 1.0 / (built.ladder_units * r_unit),
+              "gm6_budget": m6_budget["gm"] * built.m6_width}
+    budget["g_m4_out"] = degenerated_gds(budget["g_m4"], m4["gm"] * built.load_width, rs)
+    budget["g_x"], gain1 = math.nan, math.nan
+    if "error" not in m2_budget:
+        budget["g_x"], gain1 = node_gain(budget["gm1_budget"], (budget["g_pair"], budget["g_m4_out"],
+                                                                budget["g_source"]))
+    budget["g_vo"], gain2 = node_gain(budget["gm6_budget"], (budget["g_m6"], budget["g_m7"], budget["g_ladder"]))
+
+    # Work out the small-signal figures
     gm1, gm6, cgd6 = m2["gm"] * built.pair_width, m6["gm"] * built.m6_width, m6["cgd"] * built.m6_width
     c1 = ((m6["cgg"] - m6["cgd"]) * built.m6_width + m4["cgd"] * built.load_width + m2["cgd"] * built.pair_width
-          + source["cgd"] * built.shift_source_width + sink["cgd"] * built.shift_sink_width)
+          + source["cgd"] * built.shift_source_width)
     cc = tables.mim_capacitance(built.cc_side, corner.cap)
     gbw = gm1 / (TWO_PI * cc)
     p2 = second_pole_hz(gm6, cc + cgd6 + WIRING, c1, CL + m7["cgd"] * built.m7_width)
     rz = resistor(built.rz_width, built.rz_length)
     zero = 1.0 / (TWO_PI * cc * (1.0 / gm6 - rz))
-    gain1 = gm1 / (m2["gds"] * built.pair_width + m4["gds"] * built.load_width
-                   + source["gds"] * built.shift_source_width + sink["gds"] * built.shift_sink_width)
-    gain2 = gm6 / (m6["gds"] * built.m6_width + m7["gds"] * built.m7_width + 1.0 / (built.ladder_units * r_unit))
 
     # Find the gain-2 tap's pole with everything on fb
     r_tap = tap_resistance(r_unit, built.ladder_units - built.tap2_units, built.tap2_units)
     c_fb = m2["cgg"] * built.pair_width / 2 + built.fb_extra
     tap_pole = pole_hz(r_tap, c_fb)
-
-    # Place d1 and x one shift below the gates, M3 looked up again at its own drain
-    m3 = load.by_density(i5 / 2 / built.load_width, VDS_LOAD)
-    m3 = load.by_density(i5 / 2 / built.load_width, shifted_drain(m3["vgs"], i_shift, r3))
-    d1, x = shifted_drain(m3["vgs"], i_shift, r3), shifted_drain(m6_bottom["vgs"], i_shift, r6)
-    errors = [f"input {vin:g} V: {point['error']}" for vin, point in ((INPUT_HIGH, m2_top), (INPUT_LOW, m2_low))
-              if "error" in point]
+    errors = [f"input {level:g} V: {point['error']}" for level, point in
+              ((INPUT_HIGH, m2_top), (INPUT_LOW, m2_low), (vin, m2_budget)) if "error" in point]
     return {"corner": corner, "errors": errors, "vdd": corner.vdd, "i_b": i_b, "i5": i5, "i7": i7,
-            "i_shift": i_shift, "i_sink": i_sink, "r_b": r_b, "rz": rz,
+            "i_shift": i_shift, "i3": i3, "r_b": r_b, "rz": rz, "rs": rs,
             "rz_zero_on_p2": (cc + CL + c1 + c1 * CL / cc) / (gm6 * cc), "zero_over_p2": -zero / p2, "r3": r3,
             "r6": r6, "gm1": gm1, "gm6": gm6, "cgd6": cgd6, "c1": c1, "cc": cc, "gbw": gbw,
-            "p2_gbw": p2 / gbw, "bw_g8": gm1 / (TWO_PI * (cc + cgd6 + WIRING)) / 8, "a1_db": 20 * math.log10(gain1),
-            "a2_db": 20 * math.log10(gain2), "a0_db": 20 * math.log10(gain1 * gain2), "r_unit": r_unit,
+            "p2_gbw": p2 / gbw, "bw_g8": gm1 / (TWO_PI * (cc + cgd6 + WIRING)) / 8, **budget,
+            "a1_db": 20 * math.log10(gain1), "a2_db": 20 * math.log10(gain2),
+            "a0_db": 20 * math.log10(gain1 * gain2), "r_unit": r_unit,
             "r_tap": r_tap, "c_fb": c_fb, "tap_pole": tap_pole, "crossover_g2": gbw / 2,
             "tap_ratio": tap_pole / (gbw / 2), "headroom": m5["vdsat"] + m2_top["vgs"],
             "headroom_limit": corner.vdd - INPUT_HIGH, "vsdsat5": m5["vdsat"], "vdsat6": m6["vdsat"],
-            "vsdsat7": m7["vdsat"], "vgs3": m3["vgs"], "d1": d1, "vgs6": m6_bottom["vgs"], "x": x,
-            "vdsat_sink": sink["vdsat"], "vsb_low": m2_low["vsb"], "vsg_low": m2_low["vgs"],
-            "vsdsat_low": m2_low["vdsat"],
+            "vsdsat7": m7["vdsat"], "vgs3": m3["vgs"], "d1": d1, "vgs6": m6_at[OUTPUT_LOW]["vgs"], "x": x,
+            "x_budget": x_budget, "x_top": x_top, "vdsat4": m4_top["vdsat"], "vsb_low": m2_low["vsb"],
+            "vsg_low": m2_low["vgs"], "vsdsat_low": m2_low["vdsat"],
             "m1_margin": drain_margin(INPUT_LOW, m2_low["vgs"], d1, m2_low["vdsat"]),
-            "m2_margin": drain_margin(INPUT_LOW, m2_low["vgs"], x, m2_low["vdsat"])}
+            "m2_margin": drain_margin(INPUT_LOW, m2_low["vgs"], x, m2_low["vdsat"]),
+            "m4_margin": degenerated_margin(x_top, i3, rs, m4_top["vdsat"])}
 
 
 # Report
@@ -458,17 +540,22 @@ def print_summary(tables, built, cuts, results, checks):
     tt, b = results[0], built
     print(f"  M1/M2 {PAIR} {b.pair_width:g}/{b.pair_length:g}, M3/M4 {LOAD} {b.load_width:g}/{b.load_length:g}, "
           f"M6 {LOAD} {b.m6_width:g}/{b.m6_length:g}, M5 and M7 {TAIL} {b.tail_width:g}/{b.mirror_length:g} and "
-          f"{b.m7_width:g}/{b.mirror_length:g} um")
+          f"{b.m7_width:g}/{b.mirror_length:g}, shift sources {TAIL} {b.shift_source_width:g}/"
+          f"{b.shift_source_length:g} um")
     print(f"  res_high_po R_B {b.rb_width:g} x {b.rb_length:g}, Rz {b.rz_width:g} x {b.rz_length:g}, "
-          f"R3 {b.shift_width:g} x {b.shift1_length:g}, R6 {b.shift_width:g} x {b.shift2_length:g} um, ladder "
-          f"{b.ladder_units} units of {b.ladder_halves} halves {b.ladder_width:g} x {b.ladder_length:g} um; "
-          f"cap_mim_m3_1 Cc {b.cc_side:g} and C6 {b.bypass_side:g} um square")
+          f"R3 {b.shift_width:g} x {b.shift1_length:g}, R6 {b.shift_width:g} x {b.shift2_length:g}, Rs "
+          f"{b.degeneration_width:g} x {b.degeneration_length:g} um, ladder {b.ladder_units} units of "
+          f"{b.ladder_halves} halves {b.ladder_width:g} x {b.ladder_length:g} um; cap_mim_m3_1 Cc {b.cc_side:g} "
+          f"and C6 {b.bypass_side:g} um square")
     print(f"  at tt: I_B {tt['i_b'] * 1e6:.2f} uA, I5 {tt['i5'] * 1e6:.0f} uA, I7 {tt['i7'] * 1e6:.0f} uA, "
           f"R_B {tt['r_b'] / 1e3:.2f} kOhm, Rz {tt['rz'] / 1e3:.2f} kOhm, ladder unit {tt['r_unit'] / 1e3:.2f} kOhm, "
           f"Cc {tt['cc'] * 1e12:.3f} pF, C6 {tables.mim_capacitance(b.bypass_side, 'nom') * 1e12:.3f} pF")
     print(f"  level shift at tt: {tt['i_shift'] * 1e6:.1f} uA through R3 {tt['r3'] / 1e3:.2f} kOhm (mg to d1, "
           f"{tt['i_shift'] * tt['r3']:.3f} V) and R6 {tt['r6'] / 1e3:.2f} kOhm (xg to x, "
-          f"{tt['i_shift'] * tt['r6']:.3f} V)")
+          f"{tt['i_shift'] * tt['r6']:.3f} V), returned through M3 and M4 with no sinks")
+    print(f"  mirror at tt: I3 = I5/2 + I_ls = {tt['i3'] * 1e6:.1f} uA through Rs {tt['rs']:.0f} Ohm "
+          f"({tt['i3'] * tt['rs']:.3f} V), d1 {tt['d1']:.3f} V, x {tt['x_budget']:.3f} V at out = "
+          f"{BUDGET_OUTPUT:g} V")
     print(f"  isolation gate {LOAD} {b.isolation_n_width:g}/{b.isolation_n_length:g} and {PAIR} "
           f"{b.isolation_p_width:g}/{b.isolation_p_length:g} um, left to the isolation and wakeup benches")
 
@@ -499,17 +586,33 @@ def print_summary(tables, built, cuts, results, checks):
         for error in result["errors"]:
             print(f"  no pair operating point at {result['corner'].name}, {error}")
 
-    # Print the pair's drain margins
+    # Print the drain margins of the pair and of M4
     crossings = results[len(CORNERS) + 1:]
-    print(f"  pair drain margins at {INPUT_LOW * 1e3:.2f} mV in, VSD - (VSD,sat + {DR3_GUARD * 1e3:.0f} mV):")
+    print(f"  drain margins, VDS - (VDS,sat + {DR3_GUARD * 1e3:.0f} mV), of the pair at {INPUT_LOW * 1e3:.2f} mV in "
+          f"with out = {OUTPUT_LOW:g} V, and of M4 with out = {OUTPUT_HIGH:g} V:")
     table(results[:len(CORNERS) + 1], [("I_B uA", "i_b", 1e6, ".2f"), ("VSDsat V", "vsdsat_low", 1, ".3f"),
-                                       ("M2 at x mV", "m2_margin", 1e3, "+.0f"),
-                                       ("M1 at d1 mV", "m1_margin", 1e3, "+.0f")])
+                                       ("x V", "x", 1, ".3f"), ("M2 at x mV", "m2_margin", 1e3, "+.0f"),
+                                       ("d1 V", "d1", 1, ".3f"), ("M1 at d1 mV", "m1_margin", 1e3, "+.0f"),
+                                       ("x top V", "x_top", 1, ".3f"), ("VDSsat4 V", "vdsat4", 1, ".3f"),
+                                       ("M4 mV", "m4_margin", 1e3, "+.0f")])
     if crossings:
-        name2, least2 = worst_margin([(result["corner"].name, result["m2_margin"]) for result in crossings])
-        name1, least1 = worst_margin([(result["corner"].name, result["m1_margin"]) for result in crossings])
-        print(f"  {len(crossings)} crossings: least M2 {cell(least2)} mV at {name2}, least M1 {cell(least1)} mV "
-              f"at {name1}")
+        least = [(label, *worst_margin([(result["corner"].name, result[key]) for result in crossings]))
+                 for label, key in (("M2", "m2_margin"), ("M1", "m1_margin"), ("M4", "m4_margin"))]
+        print(f"  {len(crossings)} crossings: " + ", ".join(f"least {label} {cell(value)} mV at {name}"
+                                                             for label, name, value in least))
+
+    # Print the conductance budgets at x and vo, then the least loop gain
+    print(f"  conductance budget at x, uS, with out = {BUDGET_OUTPUT:g} V at gain {BUDGET_GAIN}; M4's gds is "
+          f"divided by 1 + gm4 Rs:")
+    table(results, [("pair", "g_pair", 1e6, ".2f"), ("M4", "g_m4", 1e6, ".2f"), ("gm4 Rs", "gm_rs", 1, ".2f"),
+                    ("M4 out", "g_m4_out", 1e6, ".2f"), ("source", "g_source", 1e6, ".2f"),
+                    ("G_x", "g_x", 1e6, ".2f"), ("gm1", "gm1_budget", 1e6, ".0f"), ("A1 dB", "a1_db", 1, ".1f")])
+    print("  conductance budget at vo, uS, with the whole ladder on vo:")
+    table(results, [("M6", "g_m6", 1e6, ".1f"), ("M7", "g_m7", 1e6, ".1f"), ("ladder", "g_ladder", 1e6, ".1f"),
+                    ("G_vo", "g_vo", 1e6, ".1f"), ("gm6", "gm6_budget", 1e6, ".0f"), ("A2 dB", "a2_db", 1, ".1f"),
+                    ("A0 dB", "a0_db", 1, ".1f")])
+    lowest = worst_margin([(result["corner"].name, result["a0_db"]) for result in results])
+    print(f"  least A0 {cell(lowest[1], 1, '.1f')} dB at {lowest[0]}")
 
     # Print the gain-2 tap pole everywhere, then its least figures
     print(f"  gain-2 tap pole, R_tap = {b.ladder_units - b.tap2_units}R || {b.tap2_units}R of ladder units R, "

@@ -19,7 +19,7 @@ DEVICES = {
     "nfet_01v8": ("n", (0.15, 0.5, 1.0, 2.0)),
     "pfet_01v8": ("p", (0.15, 0.5, 1.0, 2.0)),
     "nfet_01v8_lvt": ("n", (0.15, 0.5, 0.75, 1.0, 2.0)),
-    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 2.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 1.5, 2.0)),
 }
 
 # Process and temperature points of the five corners and the skewed crossings
@@ -38,7 +38,7 @@ PROCESS_ORDER = ("tt", "ss", "ff", "fs", "sf")
 
 # Body-effect sweep of the input pair's device
 BODY_DEVICE = "pfet_01v8_lvt"
-BODY_LENGTH = 1.0
+BODY_LENGTH = 1.5
 VSB_VALUES = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # res_high_po geometries (width, length) measured at tt, 27 C
@@ -47,7 +47,7 @@ VSB_VALUES = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 # measurement is therefore one body and one head, and every half of a split
 # resistor carries its own head. Between the two lengths of a width the
 # resistance is taken as linear in length.
-RESISTOR_GEOMETRIES = ((1.41, 5.0), (1.41, 60.0), (5.73, 5.0), (5.73, 50.0))
+RESISTOR_GEOMETRIES = ((1.41, 5.0), (1.41, 60.0), (2.85, 5.0), (2.85, 10.0), (5.73, 5.0), (5.73, 50.0))
 RESISTOR_POINT = "tt_27"
 RESISTOR_VOLTAGE = 1.0
 

@@ -16,7 +16,7 @@ xmp2d ng pg rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps
 xrb vdd rs vss sky130_fd_pr__res_high_po w=1.41 l=57
 
 * NMOS mirror, long for matching, 2.5 uA/um keeps VDS,sat near 0.1 V;
-* ng also biases the level-shift sinks of both stages
+* ng also holds the start-up sense device ms2 on
 xmn1 pg ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

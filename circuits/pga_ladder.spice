@@ -44,8 +44,11 @@ xr16b m16   ref   vss sky130_fd_pr__res_high_po w=5.73 l=13.2
 
 * sense gates, fb sits at 0 to 0.5 V so the NMOS carries the load
 * small widths keep fb near 0.1 pF, their resistance adds no gain error
-xn0 vo   sel0 fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp0 vo   selb0 fb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The gain-1 gate is 3 um: its resistance with the pair's gate at fb is a pole
+* inside the loop at the gain-1 crossover, and 1 um cost 5 deg of phase margin
+* at ss, 1.62 V, -40 C with low resistance.
+xn0 vo   sel0 fb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp0 vo   selb0 fb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 tap2 sel1 fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 tap2 selb1 fb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 tap4 sel2 fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,21 +10,21 @@ xm7 vo pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=9.2
 * out = 0.15 V with the slow NMOS at 85 C, where 256/1 um fell to gm/gds = 8
 xm6 vo xg vss vss sky130_fd_pr__nfet_01v8_lvt w=384 l=0.75 nf=24 ad=55.7 as=60.3 pd=6.96 ps=39.5
 
-* level shift of M6's gate, 20 uA through 6.3 kOhm puts x 0.13 V below xg;
-* the sink at x returns the current so that the mirror stays balanced
-xmls xg pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
-xrls xg x vss sky130_fd_pr__res_high_po w=1.41 l=26
-xmks x ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* level shift of M6's gate, 18 uA through 7.2 kOhm puts x 0.13 V below xg
+* The current lands in x and returns through M4, matched by stage 1's shift
+* current into d1; a source at L = 2 matches stage 1's.
+xmls xg pb vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=2 nf=4 ad=7.54 as=11.3 pd=1.16 ps=27.7
+xrls xg x vss sky130_fd_pr__res_high_po w=1.41 l=30
 
 * bypass of the shift, 0.8 pF, which removes the pole of its resistor with
 * the drains at x (5 deg at ff_cold); bottom plate on the low-impedance xg
 xc6 x xg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* nulling resistor, 2.35 kOhm at tt, set by the loop_g1 phase margin at ff_cold
-xrz xg cz vss sky130_fd_pr__res_high_po w=1.41 l=9
+* nulling resistor, 1.6 kOhm at tt, set by the loop_g1 phase margin at ff_cold
+xrz xg cz vss sky130_fd_pr__res_high_po w=1.41 l=6
 
-* Miller capacitor, 1.0 pF, on M6's gate so that the shift resistor stays
-* out of the Miller loop
-xcc cz vo sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Miller capacitor, 1.7 pF, on M6's gate so that the shift resistor stays
+* out of the Miller loop; it grows with gm1 to hold the gain-bandwidth product
+xcc cz vo sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .ends pga_stage2

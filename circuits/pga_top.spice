@@ -13,8 +13,8 @@ xctrl_wires g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vss pg
 * Each load is at least the drawn macro's own, as layout/top_wiring.py prints
 * it from the macro's extraction less those of the leaf cells. On the
 * extractions of `signoff extract` (baogainstage_macro, pga_core, pga_ladder;
-* run of 2026-12-25, with the supply straps drawn) it gives fb 1.6, vo 5.7,
-* out 6.6, inp 16.0, ref 18.4, pdo 7.8, pdob 7.4, sel0 to sel3 16.8 to 18.9
+* run of 2026-12-25, with the redesigned core drawn) it gives fb 1.7, vo 7.8,
+* out 4.2, inp 16.1, ref 18.5, pdo 7.8, pdob 7.4, sel0 to sel3 16.8 to 18.9
 * and selb0 to selb3 17.1 to 21.1 fF.
 cw_fbs fbs vss 5f
 cw_fbx fbx vss 10f

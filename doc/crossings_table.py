@@ -10,6 +10,7 @@ COLUMNS = (
     ("step_g2", "settle_ns", "settle_g2 (ns)", "{:.1f}"),
     ("loop_g1", "pm_deg", "pm_g1 (deg)", "{:.1f}"),
     ("loop_g1", "pm_min_deg", "pm_min (deg)", "{:.1f}"),
+    ("loop_g1", "dc_gain_db", "dc_gain (dB)", "{:.1f}"),
     ("gain_g8", "error_pct", "gain_error_g8 (%)", "{:.2f}"),
     ("gain_g8", "worst_sample_pct", "worst of 30 samples (%)", "{:.2f}"),
     ("function", "error_pct", "function (%)", "{:.2f}"),
@@ -19,6 +20,8 @@ COLUMNS = (
     ("startup", "kick_ua", "kick (uA)", "{:.1e}"),
     ("isolation", "ron_max_ohm", "ron_max (Ohm)", "{:.0f}"),
     ("swing_g8", "swing_vpp", "swing_g8 (Vpp)", "{:.2f}"),
+    ("noise_g8", "noise_uvrms", "noise_g8 (uVrms)", "{:.0f}"),
+    ("supply", "active_ma", "active (mA)", "{:.3f}"),
     ("model", "bw_error_pct", "model bw_error (%)", "{:.1f}"),
 )
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"

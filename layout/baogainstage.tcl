@@ -25,6 +25,7 @@ set ladder_x 1.0
 set ladder_y 79.0
 set core_x [expr {$ladder_x + 118.62 - 51.5}]
 set core_y 1.0
+set core_width 133.3
 set width 241.5
 set height [expr {$ladder_y + 72.7 + 1.0}]
 # Heights of the control block's gain and power-down pins, as flow/pins.tcl fixes them
@@ -100,7 +101,7 @@ foreach {net y} [list vss $vss_strap vdd $vdd_strap] {
 
 # Core rails
 # Both run on in met1 to the straps on either side.
-set core_right [expr {$core_x + 105.0}]
+set core_right [expr {$core_x + $core_width}]
 set vss_bottom [expr {$core_y - 1.0}]
 set vss_top [expr {$core_y + 0.715}]
 set vdd_bottom [expr {$core_y + 63.285}]
@@ -176,7 +177,7 @@ via3 $x $y
 vwire m3 $x $y [expr {$ladder_y + 0.5}] 1.0
 
 # Bring vo from the core's output stage to the ladder's top end
-lassign [core 93.2 0] x0 -
+lassign [core 121.5 0] x0 -
 set x1 [ladder [dict get $stub vo]]
 set y [dict get $track vo]
 vwire m3 $x0 [expr {$core_top - 0.5}] $y 0.3
@@ -212,7 +213,7 @@ foreach {net y} $ctrl_inputs {
 }
 
 # Output to the right edge
-lassign [core 104.5 30.0] x0 out_y
+lassign [core 132.8 30.0] x0 out_y
 hwire m3 $out_y $x0 [expr {$width - 0.2}] 0.4
 
 # Label the macro's pins at its edges

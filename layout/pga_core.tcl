@@ -22,14 +22,13 @@ set standing {topc 1 botc 0 viagb 100}
 
 # Draw the rails
 step "rails and tracks"
-rect m1 0 63.285 105.0 65.0
-rect m1 0 -1.0 105.0 0.715
+rect m1 0 63.285 133.3 65.0
+rect m1 0 -1.0 133.3 0.715
 
 # Run the tracks
-hwire m2 40.2 27.805 91.0
-hwire m2 39.4 10.125 57.7
-hwire m2 38.6 32.0 96.5
-hwire m2 37.8 24.9 96.03
+hwire m2 40.2 27.805 116.0
+hwire m2 38.6 32.0 124.8
+hwire m2 37.8 24.9 124.33
 hwire m2 52.2 10.125 24.105
 hwire m2 8.0 8.855 23.955
 hwire m2 8.8 10.0 27.28
@@ -62,7 +61,6 @@ foreach {name x} {xmka 10.125 xmkb 19.875} {
 hwire m2 58.0 10.125 19.875
 via2 10.125 58.0
 vwire m3 10.125 8.8 58.0
-via2 10.125 39.4
 via2 10.125 8.8
 
 place xmp1 sky130_fd_pr__pfet_01v8_lvt 0 15.0 58.745 w 8 l 1 nf 1 {*}$hanging
@@ -163,157 +161,172 @@ via2 32.0 38.6
 
 # Split the tail beside the pair
 step "stage 1"
-foreach {name x} {xm5a 40.75 xm5b 62.25} {
-    place $name sky130_fd_pr__pfet_01v8 0 $x 60.245 w 5 l 1 nf 8 {*}$hanging
-    for {set k 0} {$k <= 8} {incr k} {
-        set xs [expr {$x - 5.16 + 1.29 * $k}]
+foreach {name x} {xm5a 43.335 xm5b 79.865} {
+    place $name sky130_fd_pr__pfet_01v8 0 $x 60.245 w 5 l 1 nf 12 {*}$hanging
+    for {set k 0} {$k <= 12} {incr k} {
+        set xs [expr {$x - 7.74 + 1.29 * $k}]
         if {$k % 2 == 0} { up $xs 62.925 } else { via1 $xs 60.4 }
     }
-    rect m1 [expr {$x - 4.995}] 57.49 [expr {$x + 4.995}] 57.72
+    rect m1 [expr {$x - 7.575}] 57.49 [expr {$x + 7.575}] 57.72
 }
-hwire m2 60.4 36.88 46.0
-hwire m2 60.4 57.0 66.12
-via2 46.0 60.4
-via2 57.0 60.4
-hwire m3 60.4 46.0 47.825
-hwire m3 60.4 55.175 57.0
+hwire m2 60.4 36.885 49.785
+hwire m2 60.4 73.415 86.315
+via2 49.785 60.4
+via2 73.415 60.4
+hwire m3 60.4 49.785 73.415
 stub 36.0 40.2 57.72
 via1 36.0 40.2
-stub 62.25 40.2 57.72
-via1 62.25 40.2
+stub 87.2 40.2 57.72
+via1 87.2 40.2
 
-# Hang the mg source under M5a
-place xmls1 sky130_fd_pr__pfet_01v8 0 40.75 53.935 w 5 l 1 nf 4 {*}$hanging
-foreach xs {38.17 40.75 43.33} { up $xs 56.615 }
-via1 39.46 53.9
-via1 42.04 53.9
-hwire m2 53.9 39.46 45.8
-via2 45.8 53.9
-rect m1 38.335 51.18 43.165 51.41
-stub 40.75 40.2 51.41
-via1 40.75 40.2
-rect m1 43.6 56.975 46.45 57.205
-rect m1 46.2 56.975 46.45 63.4
-
-# Place the pair, AABB over BBAA
-place xpair sky130_fd_pr__pfet_01v8_lvt 0 51.5 53.98 w 8 l 1 nf 4 m 2 viagt 100
-foreach y {47.0 56.0} {
-    foreach xs {48.92 51.5 54.08} { via1 $xs $y }
-    hwire m2 $y 47.825 55.175
-    via2 47.825 $y
-    via2 55.175 $y
+# Hang the two shift sources under the tail, one each side of the pair
+# Both carry the same current into the mirror, so they sit at mirrored places.
+foreach {name x drop y} {xmls1 43.335 44.5 36.0 xmls2 79.865 78.7 31.2} {
+    place $name sky130_fd_pr__pfet_01v8 0 $x 49.935 w 13 l 2 nf 4 {*}$hanging
+    foreach dx {-4.58 0 4.58} { up [expr {$x + $dx}] 56.615 }
+    via1 [expr {$x - 2.29}] 45.0
+    via1 [expr {$x + 2.29}] 45.0
+    hwire m2 45.0 [expr {$x - 2.29}] [expr {$x + 2.29}]
+    via2 $drop 45.0
+    vwire m3 $drop 45.0 $y
+    via2 $drop $y
+    rect m1 [expr {$x - 4.415}] 43.18 [expr {$x + 4.415}] 43.41
+    stub $x 40.2 43.41
+    via1 $x 40.2
 }
-vwire m3 47.825 47.0 60.4
-vwire m3 55.175 47.0 60.4
-via12 50.21 49.0
-vwire m3 50.21 32.0 49.0
-via12 52.79 49.0
-vwire m3 52.79 32.0 49.0
-via1 50.21 58.5
-hwire m2 58.5 50.21 52.0
-via2 52.0 58.5
-vwire m3 52.0 32.0 58.5
-via1 52.79 59.5
-hwire m2 59.5 51.0 52.79
-via2 51.0 59.5
-vwire m3 51.0 32.0 59.5
+
+# Place the pair, AAAABBBB over BBBBAAAA
+place xpair sky130_fd_pr__pfet_01v8_lvt 0 61.6 52.98 w 9 l 1.5 nf 8 m 2 viagt 100
+foreach y {45.0 57.0} {
+    foreach xs {54.44 58.02 61.6 65.18 68.76} { via1 $xs $y }
+    hwire m2 $y 54.44 68.76
+    via2 54.44 $y
+    via2 68.76 $y
+}
+vwire m3 54.44 45.0 60.4
+vwire m3 68.76 45.0 60.4
+
+# Take the drains down, x on the outer columns and d1 on the inner ones
+foreach {y x1 x2 riser} {55.0 56.23 59.81 56.23 55.0 63.39 66.97 63.39 47.0 56.23 59.81 59.81 47.0 63.39 66.97 66.97} {
+    via1 $x1 $y
+    via1 $x2 $y
+    hwire m2 $y $x1 $x2
+    via2 $riser $y
+}
+vwire m3 56.23 32.8 55.0
+vwire m3 66.97 32.8 47.0
+vwire m3 59.81 34.4 47.0
+vwire m3 63.39 34.4 55.0
 
 # Loop fb and inp over the pair
 # The gates are contacted between the rows, where fb and inp cross diagonally.
-rect m1 47.165 53.595 51.335 53.825
-rect m1 46.495 54.135 51.335 54.365
-rect m1 51.665 54.135 55.835 54.365
-rect m1 51.665 53.595 56.535 53.825
-via1 47.325 53.71
-via1 46.625 54.25
-via1 55.675 54.25
-via1 56.375 53.71
-vwire m2 47.325 53.71 61.6
-vwire m2 55.675 54.25 61.6
-hwire m2 61.6 47.325 55.675
-vwire m2 46.625 54.25 62.4
-vwire m2 56.375 53.71 62.4
-hwire m2 62.4 46.625 56.375
+rect m1 52.37 53.135 61.435 53.365
+rect m1 53.04 52.595 61.435 52.825
+rect m1 61.765 53.135 70.16 53.365
+rect m1 61.765 52.595 70.83 52.825
+via1 52.5 53.25
+via1 53.2 52.71
+via1 70.0 53.25
+via1 70.7 52.71
+vwire m2 53.2 52.71 61.6
+vwire m2 70.0 53.25 61.6
+hwire m2 61.6 53.2 70.0
+vwire m2 52.5 53.25 62.4
+vwire m2 70.7 52.71 62.4
+hwire m2 62.4 47.0 70.7
 
-# Place the mirror, AABB over BBAA
-place xmirror sky130_fd_pr__nfet_01v8_lvt 0 51.5 13.93 w 12 l 2 nf 4 m 2 viagb 100
-rect m1 46.22 0.6 46.48 20.16
-rect m1 56.52 0.6 56.78 20.16
-rect m1 47.085 13.545 55.915 14.315
-via1 47.5 13.93
-hwire m2 13.93 45.8 47.5
-via2 45.8 13.93
-foreach y {4.0 20.0} {
-    foreach xs {46.35 46.92 51.5 56.08 56.65} { via1 $xs $y }
-    hwire m2 $y 46.35 56.65
+# Place the mirror resistors between shorted dummies
+place xrs sky130_fd_pr__res_high_po_2p85 0 61.6 5.3 l 5.3 nx 4 viagb 100
+rect m1 55.2 0.6 58.01 9.97
+rect m1 65.19 0.6 68.0 9.97
+via12 59.935 8.95
+via12 63.265 8.95
+
+# Place the mirror, AB over BA
+# Each device is split in two so that the sources of M3 and M4 stay apart.
+foreach {name x y} {xm3a 56.45 23.555 xm4a 66.75 23.555 xm4b 56.45 15.295 xm3b 66.75 15.295} {
+    set ring {}
+    if {$y < 20} { set ring {viagb 100} }
+    place $name sky130_fd_pr__nfet_01v8_lvt 0 $x $y w 7 l 2 nf 4 topc 1 botc 0 {*}$ring
+    rect m1 [expr {$x - 4.415}] [expr {$y + 3.505}] [expr {$x + 4.415}] [expr {$y + 3.735}]
 }
-via12 49.21 24.0
-vwire m3 49.21 24.0 32.0
-via12 53.79 24.0
-vwire m3 53.79 24.0 32.0
-via1 49.21 8.0
-hwire m2 8.0 49.21 52.5
-via2 52.5 8.0
-vwire m3 52.5 8.0 32.0
-via1 53.79 10.0
-hwire m2 10.0 50.5 53.79
-via2 50.5 10.0
-vwire m3 50.5 10.0 32.0
+rect m1 51.33 0.6 51.6 11.28
+rect m1 71.6 0.6 71.87 11.28
+rect m1 51.33 11.05 71.87 11.28
+rect m1 60.865 18.8 62.335 19.03
+rect m1 60.865 27.06 62.335 27.29
 
-# Join d1 and x between the rows
-hwire m3 32.0 49.21 51.0
-via2 49.21 32.0
-hwire m2 32.0 39.2 49.21
-hwire m3 32.0 52.0 60.0
+# Gather the mirror sources and drains row by row
+foreach {y strips} {
+    21.0 {51.87 56.45 61.03 62.17 66.75 71.33}
+    24.6 {54.16 58.74 64.46 69.04}
+    12.2 {62.17 66.75 71.33}
+    13.4 {51.87 56.45 61.03}
+    15.8 {64.46 69.04}
+    17.0 {54.16 58.74}
+} {
+    foreach xs $strips { via1 $xs $y }
+}
+hwire m2 21.0 51.87 61.03
+hwire m2 21.0 62.17 71.33
+hwire m2 24.6 54.16 58.74
+hwire m2 24.6 64.46 69.04
+hwire m2 12.2 59.935 71.33
+hwire m2 13.4 51.87 63.265
+hwire m2 15.8 54.5 69.04
+hwire m2 17.0 54.16 68.7
+foreach {x ys} {59.935 {12.2 21.0} 63.265 {13.4 21.0} 54.5 {15.8 24.6 34.4} 68.7 {17.0 24.6 32.8}} {
+    foreach y $ys { via2 $x $y }
+}
+vwire m3 59.935 8.95 21.0
+vwire m3 63.265 8.95 21.0
+vwire m3 54.5 15.8 34.4
+vwire m3 68.7 17.0 32.8
 
-# Place the mg resistor and d1 sink
-place xrls1 sky130_fd_pr__res_high_po_1p41 0 44.0 18.745 l 31 viagb 100
-via1 44.0 35.24
-vwire m2 44.0 32.0 35.24
-via1 44.0 2.25
-hwire m2 2.25 44.0 45.8
-via2 45.8 2.25
-vwire m3 45.8 2.25 53.9
+# Run mg up the centre line
+via12 61.6 18.915
+via12 61.6 27.175
+vwire m3 61.6 18.915 36.0
+via2 61.6 36.0
 
-place xmks1 sky130_fd_pr__nfet_01v8 0 39.2 3.23 w 4 l 2 nf 2 {*}$standing
-down 36.91 1.075
-down 41.49 1.075
-via12 39.2 3.2
-vwire m3 39.2 3.2 32.0
-via2 39.2 32.0
-rect m1 37.075 5.235 41.325 5.465
-stub 37.5 5.3 39.4
-via1 37.5 39.4
+# Fold the mg resistor in two, with both ends at the top
+place xrls1 sky130_fd_pr__res_high_po_1p41 0 40.0 18.0 l 30 nx 2 viagb 100
+rect m1 38.4 1.1 41.6 2.9
+stub 39.055 34.6 36.0
+via1 39.055 36.0
+via1 40.945 34.4
 
-# Place the x sink and clamp
-place xmks2 sky130_fd_pr__nfet_01v8 0 60.0 3.23 w 4 l 2 nf 2 {*}$standing
-down 57.71 1.075
-down 62.29 1.075
-rect m1 57.57 5.235 62.125 5.465
-stub 57.7 5.3 39.4
-via1 57.7 39.4
+# Join mg, d1 and x across the stage
+hwire m2 36.0 39.055 61.6
+hwire m2 34.4 40.945 63.39
+via2 59.81 34.4
+via2 63.39 34.4
+hwire m2 32.8 56.23 89.5
+via2 56.23 32.8
+via2 66.97 32.8
+via2 89.5 32.8
 
-place xmcx sky130_fd_pr__nfet_01v8 0 64.2 1.73 w 1 l 0.15 nf 1 {*}$standing
-down 64.42 1.075
-via1 63.98 1.6
-hwire m2 1.6 60.0 63.98
-stub 64.2 2.3 38.6
-via1 64.2 38.6
+# Place the x clamp
+place xmcx sky130_fd_pr__nfet_01v8 0 86.0 1.73 w 1 l 0.15 nf 1 {*}$standing
+down 86.22 1.075
+via12 85.78 1.6
+vwire m3 85.78 1.6 21.2
+stub 86.0 2.3 38.6
+via1 86.0 38.6
 
-# Route x to C6
-via12 60.0 1.6
-vwire m3 60.0 1.6 32.0
-via12 60.0 22.3
-hwire m3 21.2 60.0 70.0
-via3 70.0 21.2
-rect m4 69.7 18.8 70.3 21.45
+# Route x to C6 and the xg shift resistor
+hwire m3 21.2 85.78 95.0
+vwire m3 89.5 21.2 32.8
+via12 89.5 22.3
+via3 95.0 21.2
+rect m4 94.7 18.8 95.3 21.45
 
 # Place M7 under Cc
 # Cc lies over M7 and C6 over M6, so their wiring stays on met1 and met2.
 step "stage 2"
-place xm7 sky130_fd_pr__pfet_01v8 0 79.5 52.335 w 10 l 1 nf 16 m 2 {*}$hanging
+place xm7 sky130_fd_pr__pfet_01v8 0 104.5 52.335 w 10 l 1 nf 16 m 2 {*}$hanging
 for {set k 0} {$k <= 16} {incr k} {
-    set xs [expr {69.18 + 1.29 * $k}]
+    set xs [expr {94.18 + 1.29 * $k}]
     if {$k % 2 == 0} {
         up $xs 62.925
         via1 $xs 44.0
@@ -322,109 +335,97 @@ for {set k 0} {$k <= 16} {incr k} {
         via1 $xs 57.9
     }
 }
-rect m1 68.48 43.84 68.74 63.4
-rect m1 90.26 43.84 90.52 63.4
-via1 68.61 44.0
-via1 90.39 44.0
-hwire m2 44.0 68.61 90.39
-hwire m2 47.0 70.47 93.2
-hwire m2 57.9 70.47 93.2
-via2 93.2 47.0
-via2 93.2 57.9
-rect m1 69.345 41.665 89.655 41.895
-stub 79.5 40.2 41.895
-via1 79.5 40.2
-rect m1 69.345 52.49 89.655 52.72
-via1 89.5 52.605
-hwire m2 52.605 89.5 91.0
-via1 91.0 52.605
-stub 91.0 40.2 52.765
-via1 91.0 40.2
-rect nwell 68.1 56.825 68.5 63.665
+rect m1 93.48 43.84 93.74 63.4
+rect m1 115.26 43.84 115.52 63.4
+via1 93.61 44.0
+via1 115.39 44.0
+hwire m2 44.0 93.61 115.39
+hwire m2 47.0 95.47 121.5
+hwire m2 57.9 95.47 121.5
+via2 121.5 47.0
+via2 121.5 57.9
+rect m1 94.345 41.665 114.655 41.895
+stub 104.5 40.2 41.895
+via1 104.5 40.2
+rect m1 94.345 52.49 114.655 52.72
+via1 114.5 52.605
+hwire m2 52.605 114.5 116.0
+via1 116.0 52.605
+stub 116.0 40.2 52.765
+via1 116.0 40.2
 
-place xcc sky130_fd_pr__cap_mim_m3_1 0 80.0 52.335 w 22.4 l 22.4
-rect m3 92.0 49.5 93.35 51.5
+place xcc sky130_fd_pr__cap_mim_m3_1 0 105.0 50.0 w 29 l 29
+rect m3 120.3 49.5 121.65 51.5
 
 # Place M6 under C6
-place xm6 sky130_fd_pr__nfet_01v8_lvt 0 79.5 9.23 w 16 l 0.75 nf 24 {*}$standing
+place xm6 sky130_fd_pr__nfet_01v8_lvt 0 104.5 9.23 w 16 l 0.75 nf 24 {*}$standing
 for {set k 0} {$k <= 24} {incr k} {
-    set xs [expr {67.02 + 1.04 * $k}]
+    set xs [expr {92.02 + 1.04 * $k}]
     if {$k % 2 == 0} { down $xs 1.075 } else { via1 $xs 9.2 }
 }
-hwire m2 9.2 68.06 93.2
-via2 93.2 9.2
-rect m1 67.185 17.235 94.63 17.465
-via12 94.5 17.35
+hwire m2 9.2 93.06 121.5
+via2 121.5 9.2
+rect m1 92.185 17.235 122.93 17.465
+via12 122.8 17.35
 
-place xc6 sky130_fd_pr__cap_mim_m3_1 0 79.0 9.23 w 20 l 20
-rect m3 89.8 12.0 91.0 13.0
-via2 90.7 12.5
-hwire m2 12.5 90.7 94.5
-via2 94.5 12.5
+place xc6 sky130_fd_pr__cap_mim_m3_1 0 104.0 9.23 w 20 l 20
+rect m3 114.8 12.0 116.0 13.0
+via2 115.7 12.5
+hwire m2 12.5 115.7 122.8
+via2 122.8 12.5
 
 # Lay rls2 and Rz between the caps
-place xrls2 sky130_fd_pr__res_high_po_1p41 90 74.0 22.3 l 26 viagb 100
-via1 88.0 22.3
-hwire m2 22.3 88.0 94.5
-via2 94.5 22.3
+place xrls2 sky130_fd_pr__res_high_po_1p41 90 105.5 22.3 l 30 viagb 100
+via1 121.5 22.3
+hwire m2 22.3 121.5 122.8
+via2 122.8 22.3
 
-place xrz sky130_fd_pr__res_high_po_1p41 90 82.5 26.0 l 9 viagb 100
-via1 88.0 26.0
-hwire m2 26.0 88.0 94.5
-via2 94.5 26.0
-via12 77.0 26.0
+place xrz sky130_fd_pr__res_high_po_1p41 90 117.5 26.0 l 6 viagb 100
+via1 121.5 26.0
+hwire m2 26.0 121.5 122.8
+via2 122.8 26.0
+via12 113.5 26.0
 # Keep the via3 to Cc 1.34 um off the capm edge (capm.11).
-vwire m3 77.0 26.0 39.4
-via3 77.0 39.4
-rect m4 76.7 39.15 77.3 41.5
+vwire m3 113.5 26.0 33.7
+via3 113.5 33.7
+rect m4 113.2 33.45 113.8 36.2
 
 # Run the vo and xg risers
-vwire m3 93.2 4.8 57.9
-vwire m3 94.5 12.5 32.0
-
-# Stand the xg source above Rz, fed by its own vdd strap
-place xmls2 sky130_fd_pr__pfet_01v8 0 88.0 32.0 w 5 l 1 nf 4 topc 1 botc 0 viagb 100
-foreach xs {85.42 88.0 90.58} { rect m1 [expr {$xs - 0.115}] 28.9 [expr {$xs + 0.115}] 29.35 }
-via1 86.71 32.0
-via1 89.29 32.0
-hwire m2 32.0 86.71 94.5
-via2 94.5 32.0
-rect m1 85.585 34.525 90.415 34.755
-stub 88.0 34.755 40.2
-via1 88.0 40.2
-rect m1 91.0 28.73 91.86 28.96
-rect m1 91.6 28.73 91.86 63.4
+vwire m3 121.5 4.8 64.85
+vwire m3 122.8 12.5 31.2
+via2 122.8 31.2
+hwire m2 31.2 78.7 122.8
 
 # Place the isolation gate
 step "isolation gate"
-place xmip sky130_fd_pr__pfet_01v8_lvt 0 99.4 54.245 w 17 l 0.42 nf 10 {*}$hanging
+place xmip sky130_fd_pr__pfet_01v8_lvt 0 127.7 54.245 w 17 l 0.42 nf 10 {*}$hanging
 for {set k 0} {$k <= 10} {incr k} {
-    set xs [expr {95.85 + 0.71 * $k}]
+    set xs [expr {124.15 + 0.71 * $k}]
     if {$k % 2 == 0} { via1 $xs 58.0 } else { via1 $xs 50.0 }
 }
-hwire m2 50.0 93.2 102.24
-via2 93.2 50.0
-hwire m2 58.0 95.85 104.5
-via2 104.5 58.0
-rect m1 96.015 45.49 102.785 45.72
-stub 96.5 38.6 45.72
-via1 96.5 38.6
+hwire m2 50.0 121.5 130.54
+via2 121.5 50.0
+hwire m2 58.0 124.15 132.8
+via2 132.8 58.0
+rect m1 124.315 45.49 131.085 45.72
+stub 124.8 38.6 45.72
+via1 124.8 38.6
 
-place xmin sky130_fd_pr__nfet_01v8_lvt 0 99.4 3.885 w 5 l 0.15 nf 12 {*}$standing
+place xmin sky130_fd_pr__nfet_01v8_lvt 0 127.7 3.885 w 5 l 0.15 nf 12 {*}$standing
 for {set k 0} {$k <= 12} {incr k} {
-    set xs [expr {96.52 + 0.48 * $k}]
+    set xs [expr {124.82 + 0.48 * $k}]
     if {$k % 2 == 0} { via1 $xs 2.8 } else { via1 $xs 4.8 }
 }
-hwire m2 4.8 93.2 101.8
-via2 93.2 4.8
-hwire m2 2.8 96.52 104.5
-via2 104.5 2.8
-vwire m3 104.5 2.8 58.0
-rect m1 95.9 6.545 102.185 6.775
-rect m1 95.9 0.995 101.705 1.225
-rect m1 95.9 0.995 96.16 6.775
-stub 96.03 6.545 37.8
-via1 96.03 37.8
+hwire m2 4.8 121.5 130.1
+via2 121.5 4.8
+hwire m2 2.8 124.82 132.8
+via2 132.8 2.8
+vwire m3 132.8 2.8 58.0
+rect m1 124.2 6.545 130.485 6.775
+rect m1 124.2 0.995 130.005 1.225
+rect m1 124.2 0.995 124.46 6.775
+stub 124.33 6.545 37.8
+via1 124.33 37.8
 
 # Slow the pdo edge through its series resistor
 step "pdo resistor and top pins"
@@ -438,17 +439,17 @@ rect m3 35.0 12.205 35.6 12.805
 # Bring pdob, fb, inp and vo up to met3 for the top wires
 via2 26.0 37.8
 rect m3 25.7 37.5 26.3 38.1
-via2 51.5 61.6
-vwire m3 51.5 61.6 64.85
+via2 61.6 61.6
+vwire m3 61.6 61.6 64.7
+hwire m3 64.7 51.5 61.6
 via2 47.0 62.4
 vwire m3 47.0 62.4 64.85
-vwire m3 93.2 57.9 64.85
 
 # Label the ports, rs and st
 pin inp m2 51.5 62.4 1
-pin fb m2 51.5 61.6 2
-pin vo m3 93.2 30.0 3
-pin out m3 104.5 30.0 4
+pin fb m2 57.0 61.6 2
+pin vo m3 121.5 30.0 3
+pin out m3 132.8 30.0 4
 pin pdo m3 35.3 12.505 5
 pin pdob m3 26.0 37.8 6
 pin vdd m1 56.0 64.2 7

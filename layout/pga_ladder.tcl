@@ -114,16 +114,22 @@ lassign [list [lindex $links 7] [lindex $links 11] [lindex $links 13] [lindex $l
 # Sense gates
 # NMOS left of fb and PMOS right of it, in the order vo, tap2, tap4, tap8,
 # with the ref drop between the NMOS and fb, and the vo stub between fb and the PMOS.
+# The gain-1 pair is 3 um wide and grows upwards only. Its centre is raised by
+# half the extra width, so its gate contact, ring ties, fb bus and drain via
+# stay at the coordinates of the 1 um gates.
 step "sense gates"
 set gate_y 6.2
+set gate_w {3 1 1 1}
 set ref_x [strip_x $strip_of(xr16b)]
 set fb_x [expr {$ref_x + 2.5}]
 set vo_x [expr {$fb_x + 2.5}]
 for {set index 0} {$index < 4} {incr index} {
     set nmos_x($index) [expr {$fb_x - 12.0 + 2.5 * $index}]
     set pmos_x($index) [expr {$fb_x + 4.5 + 2.5 * $index}]
-    place xn$index sky130_fd_pr__nfet_01v8 0 $nmos_x($index) $gate_y w 1 l 0.15 nf 1 topc 0 botc 1 viagb 100
-    place xp$index sky130_fd_pr__pfet_01v8 0 $pmos_x($index) $gate_y w 1 l 0.15 nf 1 topc 0 botc 1 viagb 100
+    set w [lindex $gate_w $index]
+    set y [expr {$gate_y + ($w - 1) / 2.0}]
+    place xn$index sky130_fd_pr__nfet_01v8 0 $nmos_x($index) $y w $w l 0.15 nf 1 topc 0 botc 1 viagb 100
+    place xp$index sky130_fd_pr__pfet_01v8 0 $pmos_x($index) $y w $w l 0.15 nf 1 topc 0 botc 1 viagb 100
 }
 rect nwell [expr {$pmos_x(0) - 1.055}] [expr {$gate_y - 1.42}] [expr {$pmos_x(3) + 1.055}] [expr {$gate_y + 1.42}]
 

@@ -81,6 +81,48 @@ def test_shifted_drain_sits_one_drop_below_the_gate():
             sizing.shifted_drain(0.55, current, resistance)
 
 
+def test_diode_drain_adds_the_degeneration_drop():
+    # mg = 0.60 + 77 uA x 750 Ohm = 0.65775 V, d1 = mg - 17 uA x 14 kOhm = 0.41975 V
+    assert sizing.diode_drain(0.60, 77e-6, 750.0, 17e-6, 14e3) == pytest.approx(0.41975, abs=1e-12)
+    assert sizing.diode_drain(0.60, 77e-6, 0.0, 17e-6, 14e3) == pytest.approx(0.362, abs=1e-12)
+    for current, degeneration in ((-77e-6, 750.0), (77e-6, -750.0), (77e-6, float("nan"))):
+        with pytest.raises(sizing.SizingError, match="source degeneration"):
+            sizing.diode_drain(0.60, current, degeneration, 17e-6, 14e3)
+    with pytest.raises(sizing.SizingError, match="finite VGS"):
+        sizing.diode_drain(float("nan"), 77e-6, 750.0, 17e-6, 14e3)
+
+
+def test_m4_margin_subtracts_the_degeneration_drop():
+    # VDS4 = 0.397 - 77 uA x 750 Ohm = 0.33925 V against 0.10 V + 50 mV
+    assert sizing.degenerated_margin(0.397, 77e-6, 750.0, 0.10) == pytest.approx(0.18925, abs=1e-12)
+    assert sizing.degenerated_margin(0.397, 77e-6, 1500.0, 0.10) == pytest.approx(0.1315, abs=1e-12)
+    with pytest.raises(sizing.SizingError, match="source degeneration"):
+        sizing.degenerated_margin(0.397, 77e-6, -750.0, 0.10)
+    assert math.isnan(sizing.degenerated_margin(0.397, 77e-6, 750.0, float("nan")))
+
+
+def test_degenerated_output_conductance():
+    # 11.1 uS over 1 + 947 uS x 750 Ohm = 1.71025
+    assert sizing.degenerated_gds(11.1e-6, 947e-6, 750.0) == pytest.approx(6.49028e-6, rel=1e-5)
+    assert sizing.degenerated_gds(11.1e-6, 947e-6, 0.0) == 11.1e-6
+    for gds, gm, degeneration in ((-11.1e-6, 947e-6, 750.0), (11.1e-6, 0.0, 750.0), (11.1e-6, 947e-6, -1.0),
+                                  (float("nan"), 947e-6, 750.0)):
+        with pytest.raises(sizing.SizingError, match="degenerated output"):
+            sizing.degenerated_gds(gds, gm, degeneration)
+
+
+def test_node_gain_sums_the_conductances():
+    # 7.6 + 6.49 + 0.3 uS on x with 598 uS of gm1
+    total, gain = sizing.node_gain(598e-6, (7.6e-6, 6.49e-6, 0.3e-6))
+    assert total == pytest.approx(14.39e-6, rel=1e-12)
+    assert gain == pytest.approx(41.5566, rel=1e-5)
+    assert 20 * math.log10(gain) == pytest.approx(32.37, abs=0.01)
+    for gm, parts in ((598e-6, ()), (598e-6, (7.6e-6, -6.49e-6)), (598e-6, (7.6e-6, float("nan"))),
+                      (0.0, (7.6e-6,)), (598e-6, (7.6e-6, "many"))):
+        with pytest.raises(sizing.SizingError, match="conductance budget"):
+            sizing.node_gain(gm, parts)
+
+
 def test_worst_margin_counts_a_missing_margin_as_worst():
     assert sizing.worst_margin([("tt", 0.218), ("fs_85", -0.021)]) == ("fs_85", -0.021)
     assert sizing.worst_margin([("fs_85", -0.021), ("tt", 0.218)]) == ("fs_85", -0.021)
@@ -127,8 +169,8 @@ def test_tap_pole_rule_fails_below_150_mhz():
     assert passed.ok and not failed.ok
     assert failed.figure == "149 MHz"
 
-    # No bench is left to decide a miss, so it sets the exit status
-    assert failed.decided_by == "" and sizing.exit_status([failed]) == 2
+    # loop_g1 decides a miss on the circuit, so it leaves the exit status alone
+    assert failed.decided_by == "loop_g1, pm_min at every corner" and sizing.exit_status([failed]) == 0
 
 
 def test_tap_ratio_rule_against_the_gain2_crossover():
@@ -136,7 +178,19 @@ def test_tap_ratio_rule_against_the_gain2_crossover():
     assert ratio.where is None
     assert sizing.judge(ratio, {"corner": CORNER["ff_cold"], "tap_ratio": 4.0}).ok
     failed = sizing.judge(ratio, {"corner": CROSSING, "tap_ratio": 3.9})
-    assert not failed.ok and failed.figure == "3.9 times" and failed.decided_by == ""
+    assert not failed.ok and failed.figure == "3.9 times"
+    assert failed.decided_by == "loop_g1, pm_min at the crossing (make crossings)"
+
+
+def test_loop_gain_budget_is_decided_by_loop_g1():
+    target = rule(sizing.NAME_A0)
+    assert target.where is None and target.limit == 66.0
+    assert sizing.judge(target, {"corner": CORNER["tt"], "a0_db": 66.0}).ok
+    failed = sizing.judge(target, {"corner": CORNER["ff_hot"], "a0_db": 65.9})
+    assert not failed.ok and failed.figure == "65.9 dB"
+    assert failed.decided_by == "loop_g1, dc_gain_db at every corner"
+    assert "make crossings" in sizing.judge(target, {"corner": CROSSING, "a0_db": 60.0}).decided_by
+    assert not sizing.judge(target, {"corner": CORNER["tt"], "a0_db": float("nan")}).ok
 
 
 def test_upper_limit_rule_and_limit_read_from_the_result():
@@ -183,10 +237,12 @@ def test_rules_apply_where_they_should():
     assert counts["M5 VSD,sat <= 0.15 V"] == ["ss_cold", "ss_cold_low_r"]
     assert len(counts["p2/GBW >= 2.2"]) == 5 and len(counts["M6 VDS,sat <= 0.12 V"]) == 6
     assert len(counts[sizing.NAME_M2]) == 7 and "DR3 margin" not in counts
+    assert len(counts[sizing.NAME_M4]) == len(counts[sizing.NAME_A0]) == 7 and "A0 >= 64.0 dB" not in counts
 
-    # The first cut keeps its own DR3 rule and the tail budget at all six corners
+    # The first cut keeps its own DR3 rule, its 64 dB budget and the tail budget at all six corners
     first = {check.name for check in sizing.check_all(results, "first cut")}
-    assert {"DR3 margin", "I7 >= I5 (1 + CL/Cc)"} <= first and sizing.NAME_M2 not in first
+    assert {"DR3 margin", "I7 >= I5 (1 + CL/Cc)", "A0 >= 64.0 dB"} <= first
+    assert not {sizing.NAME_M2, sizing.NAME_M4, sizing.NAME_A0} & first
 
 
 def test_exit_status_by_kind_of_miss():
@@ -214,6 +270,7 @@ GAMMA = 0.35
 PHI = 0.8
 VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.5])
 RESISTORS = [{"w_um": 1.41, "l_um": 5.0, "ohm": 1429.43}, {"w_um": 1.41, "l_um": 60.0, "ohm": 14096.31},
+             {"w_um": 2.85, "l_um": 5.0, "ohm": 712.73}, {"w_um": 2.85, "l_um": 10.0, "ohm": 1282.23},
              {"w_um": 5.73, "l_um": 5.0, "ohm": 355.97}, {"w_um": 5.73, "l_um": 50.0, "ohm": 2904.86}]
 
 
@@ -419,21 +476,57 @@ def test_level_shift_as_built(loaded):
     corner = sizing.CORNERS[0]
     result = sizing.evaluate_built(loaded, sizing.built_sizes(), corner)
 
-    # 20/10 of the reference and 8/4 of the ng diode, R3 and R6 from the 1.41 um measurements
-    assert result["i_shift"] == pytest.approx(2 * result["i_b"], rel=1e-12)
-    assert result["i_sink"] == pytest.approx(2 * result["i_b"], rel=1e-12)
-    assert result["r3"] == pytest.approx(1429.43 + 26 / 55 * (14096.31 - 1429.43), rel=1e-9)
-    assert result["r6"] == pytest.approx(1429.43 + 21 / 55 * (14096.31 - 1429.43), rel=1e-9)
+    # The 52/2 sources copy the 10/1 reference's VSG, so their current comes from the L = 2 table
+    mirror = loaded.device(sizing.TAIL, "tt_27", 1.0)
+    density = result["i_b"] / 10.0
+    vsg = mirror.by_density(density, mirror.by_density(density, sizing.VDS_M7)["vgs"])["vgs"]
+    source = loaded.device(sizing.TAIL, "tt_27", 2.0).by_vgs(vsg, sizing.VDS_M7)
+    assert result["i_shift"] == pytest.approx(52 * source["id_w"], rel=1e-12)
+    assert result["i3"] == pytest.approx(result["i5"] / 2 + result["i_shift"], rel=1e-12)
+
+    # R3, R6 and Rs from the 1.41 and 2.85 um measurements
+    assert result["r3"] == pytest.approx(14096.31, rel=1e-9)
+    assert result["r6"] == pytest.approx(1429.43 + 25 / 55 * (14096.31 - 1429.43), rel=1e-9)
+    assert result["rs"] == pytest.approx(712.73 + 0.3 / 5 * (1282.23 - 712.73), rel=1e-9)
+
+    # d1 carries the degeneration drop of the mirror current, x carries none
+    assert result["d1"] == pytest.approx(result["vgs3"] + result["i3"] * result["rs"]
+                                         - result["i_shift"] * result["r3"], abs=1e-12)
     assert result["x"] == pytest.approx(result["vgs6"] - result["i_shift"] * result["r6"], abs=1e-12)
-    assert result["d1"] == pytest.approx(result["vgs3"] - result["i_shift"] * result["r3"], abs=1e-12)
     assert result["m2_margin"] == pytest.approx(
         sizing.INPUT_LOW + result["vsg_low"] - result["x"] - result["vsdsat_low"] - 0.05, abs=1e-12)
+    assert result["m4_margin"] == pytest.approx(
+        result["x_top"] - result["i3"] * result["rs"] - result["vdsat4"] - 0.05, abs=1e-12)
+    assert result["x_top"] <= result["x_budget"] <= result["x"]
 
-    # Ten um more of R6 lowers x and raises only M2's margin, by I_ls times the added resistance
-    longer = sizing.evaluate_built(loaded, sizing.built_sizes(shift2_length=36.0), corner)
+    # Ten um more of R6 lowers x, raises M2's margin and lowers M4's, by I_ls times the added resistance
+    longer = sizing.evaluate_built(loaded, sizing.built_sizes(shift2_length=40.0), corner)
     added = 10 / 55 * (14096.31 - 1429.43) * result["i_shift"]
     assert longer["m2_margin"] - result["m2_margin"] == pytest.approx(added, rel=1e-6)
+    assert longer["m4_margin"] < result["m4_margin"] - 0.5 * added
     assert longer["m1_margin"] == pytest.approx(result["m1_margin"], abs=1e-12)
+
+    # A longer Rs lowers M1's margin by the added drop of I3
+    degenerated = sizing.evaluate_built(loaded, sizing.built_sizes(degeneration_length=10.0), corner)
+    assert degenerated["m1_margin"] < result["m1_margin"] - 0.5 * 4.7 / 5 * (1282.23 - 712.73) * result["i3"]
+
+
+def test_conductance_budget_as_built(loaded):
+    result = sizing.evaluate_built(loaded, sizing.built_sizes(), sizing.CORNERS[0])
+
+    # G_x holds the pair, M4 divided by 1 + gm4 Rs and the shift source
+    assert result["g_m4_out"] == pytest.approx(result["g_m4"] / (1 + result["gm_rs"]), rel=1e-12)
+    assert result["g_x"] == pytest.approx(result["g_pair"] + result["g_m4_out"] + result["g_source"], rel=1e-12)
+    assert result["g_vo"] == pytest.approx(result["g_m6"] + result["g_m7"] + result["g_ladder"], rel=1e-12)
+    assert result["g_ladder"] == pytest.approx(1 / (16 * result["r_unit"]), rel=1e-12)
+    assert result["a1_db"] == pytest.approx(20 * math.log10(result["gm1_budget"] / result["g_x"]), abs=1e-9)
+    assert result["a2_db"] == pytest.approx(20 * math.log10(result["gm6_budget"] / result["g_vo"]), abs=1e-9)
+    assert result["a0_db"] == pytest.approx(result["a1_db"] + result["a2_db"], abs=1e-9)
+
+    # A wider, shorter Rs degenerates M4 less, so more of its gds reaches x
+    flat = sizing.evaluate_built(loaded, sizing.built_sizes(degeneration_width=5.73, degeneration_length=5.0),
+                                 sizing.CORNERS[0])
+    assert flat["gm_rs"] < result["gm_rs"] and flat["g_m4_out"] > result["g_m4_out"]
 
 
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
@@ -448,6 +541,16 @@ def instances(cell):
             values = dict(word.split("=", 1) for word in words if "=" in word)
             model = [word for word in words[1:] if "=" not in word][-1]
             found[words[0]] = (model, float(values.get("w", "nan")), float(values.get("l", "nan")))
+    return found
+
+
+def nodes(cell):
+    """Return the nodes of every instance line of a netlist in circuits/."""
+    found = {}
+    for line in (CIRCUITS / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            found[words[0]] = [word for word in words[1:] if "=" not in word][:-1]
     return found
 
 
@@ -467,20 +570,38 @@ def test_built_defaults_are_the_netlist_sizes():
     assert size_of("pga_stage2", "xcc") == (b.cc_side, b.cc_side)
     assert size_of("pga_stage2", "xc6") == (b.bypass_side, b.bypass_side)
 
-    # Both level shifts, each with its own resistor length
+    # Both level shifts, each with its own resistor length, and the mirror's degeneration
     for cell, length in (("pga_stage1", b.shift1_length), ("pga_stage2", b.shift2_length)):
-        assert size_of(cell, "xmls") == (b.shift_source_width, b.mirror_length)
-        assert size_of(cell, "xmks") == (b.shift_sink_width, b.shift_sink_length)
+        assert size_of(cell, "xmls") == (b.shift_source_width, b.shift_source_length)
         assert size_of(cell, "xrls") == (b.shift_width, length)
+    assert size_of("pga_stage1", "xrs3") == size_of("pga_stage1", "xrs4") == (b.degeneration_width,
+                                                                              b.degeneration_length)
 
     # Bias and isolation gate
     assert size_of("pga_bias", "xmp1") == size_of("pga_bias", "xmp2a") == (b.core_width, b.core_length)
     assert len([name for name in instances("pga_bias") if name.startswith("xmp2")]) == b.core_units
     assert size_of("pga_bias", "xrb") == (b.rb_width, b.rb_length)
-    assert size_of("pga_bias", "xmn2") == (b.ng_diode_width, b.shift_sink_length)
     assert size_of("pga_bias", "xmp3") == (b.reference_width, b.mirror_length)
     assert size_of("pga_pdsw", "xmin") == (b.isolation_n_width, b.isolation_n_length)
     assert size_of("pga_pdsw", "xmip") == (b.isolation_p_width, b.isolation_p_length)
+
+
+def test_built_topology_is_the_netlist_topology():
+    stage1, stage2 = nodes("pga_stage1"), nodes("pga_stage2")
+
+    # M3 and M4 each stand on their own Rs to vss
+    assert stage1["xm3"][:2] == ["d1", "mg"] and stage1["xm4"][:2] == ["x", "mg"]
+    assert stage1["xm3"][2] != stage1["xm4"][2]
+    for mirror, resistor in (("xm3", "xrs3"), ("xm4", "xrs4")):
+        assert stage1[mirror][2] != "vss" and stage1[mirror][3] == "vss"
+        assert stage1[resistor][:2] == [stage1[mirror][2], "vss"]
+
+    # The shift sources feed mg and xg from pb, and no sink is left at d1 or x
+    assert stage1["xmls"][:3] == ["mg", "pb", "vdd"] and stage1["xrls"][:2] == ["mg", "d1"]
+    assert stage2["xmls"][:3] == ["xg", "pb", "vdd"] and stage2["xrls"][:2] == ["xg", "x"]
+    nmos = [name for cell in ("pga_stage1", "pga_stage2") for name, (model, _, _) in instances(cell).items()
+            if "nfet" in model]
+    assert sorted(nmos) == ["xm3", "xm4", "xm6"]
 
 
 def test_built_ladder_is_the_netlist_ladder():
@@ -528,17 +649,23 @@ def test_garbled_crossings_fail(tmp_path, text, reason):
 
 # Whole runs on synthetic tables
 
-def tap_rows(output):
-    """Return the tap-pole table of a summary as {corner: (MHz, ratio)}."""
+def summary_rows(output, heading):
+    """Return the table of a summary whose heading line holds heading, as {corner: [figures]}."""
     lines = output.splitlines()
-    start = next(index for index, line in enumerate(lines) if "R_tap kOhm" in line)
+    start = next(index for index, line in enumerate(lines) if heading in line and line.split()[0] == "corner")
+    width = len(lines[start + 1].split())
     rows = {}
     for line in lines[start + 1:]:
         words = line.split()
-        if len(words) != 7 or not all(re.fullmatch(r"[\d.]+", word) for word in words[1:]):
+        if len(words) != width or not all(re.fullmatch(r"[-+\d.]+", word) for word in words[1:]):
             break
-        rows[words[0]] = (float(words[4]), float(words[6]))
+        rows[words[0]] = [float(word) for word in words[1:]]
     return rows
+
+
+def tap_rows(output):
+    """Return the tap-pole table of a summary as {corner: (MHz, ratio)}."""
+    return {name: (row[3], row[5]) for name, row in summary_rows(output, "R_tap kOhm").items()}
 
 
 def test_full_run_checks_the_tap_pole_at_every_corner(synthetic, capsys):
@@ -553,24 +680,47 @@ def test_full_run_checks_the_tap_pole_at_every_corner(synthetic, capsys):
     rows = tap_rows(output)
     assert list(rows) == names
     above = int(rows["ff_cold"][0] >= 150)
-    assert re.search(rf"(pass|FAIL)  tap pole >= 150 MHz: {above} of 1", output)
+    assert re.search(rf"(pass|miss)  tap pole >= 150 MHz: {above} of 1", output)
     ratios = sum(ratio >= 4 for _, ratio in rows.values())
-    assert re.search(rf"(pass|FAIL)  tap pole >= 4 times the gain-2 crossover: {ratios} of {len(names)}", output)
+    assert re.search(rf"(pass|miss)  tap pole >= 4 times the gain-2 crossover: {ratios} of {len(names)}", output)
 
     # The least pole names a corner whose row shows the lowest figure
     least, corner = re.search(r"least tap pole (\d+) MHz at (\w+),", output).groups()
     assert float(least) == rows[corner][0] == min(pole for pole, _ in rows.values())
 
 
-def test_heavy_fb_fails_the_tap_pole(synthetic, capsys):
+def test_full_run_prints_the_conductance_budget(synthetic, capsys):
+    sizing.main(["--tables", str(synthetic)])
+    output = capsys.readouterr().out
+    names = [corner.name for corner in sizing.CORNERS + (sizing.CROSSING,)]
+    names += [corner.name for corner in sizing.load_crossings(sizing.CROSSINGS_FILE, POINTS)]
+
+    # Both nodes at every corner and crossing, each total the sum of its printed parts
+    at_x, at_vo = summary_rows(output, "G_x"), summary_rows(output, "G_vo")
+    assert list(at_x) == list(at_vo) == names
+    for name in names:
+        pair, m4, gm_rs, m4_out, source, g_x, _, a1 = at_x[name]
+        m6, m7, ladder, g_vo, _, a2, a0 = at_vo[name]
+        assert m4_out == pytest.approx(m4 / (1 + gm_rs), abs=0.02 + 0.01 * m4)
+        assert g_x == pytest.approx(pair + m4_out + source, abs=0.02)
+        assert g_vo == pytest.approx(m6 + m7 + ladder, abs=0.2)
+        assert a0 == pytest.approx(a1 + a2, abs=0.15)
+
+    # The least A0 names the corner of the lowest row, and the 66 dB budget is judged everywhere
+    least, corner = re.search(r"least A0 ([\d.]+) dB at (\w+)", output).groups()
+    assert float(least) == at_vo[corner][6] == min(row[6] for row in at_vo.values())
+    assert re.search(rf"(pass|miss)  {re.escape(sizing.NAME_A0)}: \d+ of {len(names)}", output)
+
+
+def test_heavy_fb_misses_the_tap_pole_budget(synthetic, capsys):
     code = sizing.main(["--tables", str(synthetic), "--built-fb-extra", "1e-12"])
     output = capsys.readouterr().out
-    assert code == 2
     assert tap_rows(output)["ff_cold"][0] < 150
-    assert "FAIL  tap pole >= 150 MHz: 0 of 1" in output
-    assert re.search(r"FAIL as built: tap pole >= 150 MHz at ff_cold \(\d+ MHz\)", output)
-    assert re.search(r"FAIL as built: tap pole >= 4 times the gain-2 crossover at ff_cold \([\d.]+ times\)", output)
-    assert output.strip().splitlines()[-1].startswith("sizing: FAIL")
+    assert re.search(r"(miss|FAIL)  tap pole >= 150 MHz: 0 of 1", output)
+    assert re.search(r"missed in the hand calculation at ff_cold \(\d+ MHz\); decided on the circuit by "
+                     r"loop_g1, pm_min at every corner", output)
+    assert "FAIL as built: tap pole" not in output
+    assert (code == 2) == ("FAIL as built" in output)
 
 
 def test_tail_budget_miss_sets_the_exit_status(synthetic, capsys):
@@ -610,7 +760,7 @@ def test_tables_without_skewed_points_fail(tmp_path, capsys):
 
 @pytest.mark.parametrize("skip, message", [
     (tables.table_file("nfet_01v8_lvt", "ss_85", 1.0), "gm/ID tables incomplete, missing nfet_01v8_lvt ss_85 L=1.0"),
-    (tables.body_file("pfet_01v8_lvt", "ff_85", 1.0), "body-effect tables incomplete, missing pfet_01v8_lvt ff_85"),
+    (tables.body_file("pfet_01v8_lvt", "ff_85", 1.5), "body-effect tables incomplete, missing pfet_01v8_lvt ff_85"),
 ])
 def test_incomplete_tables_fail(tmp_path, capsys, skip, message):
     write_tables(tmp_path, skip=skip)
@@ -700,10 +850,11 @@ def test_deck_holds_body_and_resistor_instances(tmp_path):
     tables.write_deck(deck, "kit.lib", "tt", [27], [tmp_path / "tt.raw"], resistors=True)
     text = deck.read_text()
     assert "vbp5 bp5 0 1.5" in text
-    assert "xb0 dp0 gp 0 bp0 sky130_fd_pr__pfet_01v8_lvt w=10.0 l=1.0" in text
+    assert "xb0 dp0 gp 0 bp0 sky130_fd_pr__pfet_01v8_lvt w=10.0 l=1.5" in text
     assert "xr1 nr1 0 0 sky130_fd_pr__res_high_po w=1.41 l=60.0" in text
-    assert "xr3 nr3 0 0 sky130_fd_pr__res_high_po w=5.73 l=50.0" in text
-    assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 4 * 5 + 6 * 5
+    assert "xr2 nr2 0 0 sky130_fd_pr__res_high_po w=2.85 l=5.0" in text
+    assert "xr5 nr5 0 0 sky130_fd_pr__res_high_po w=5.73 l=50.0" in text
+    assert text.count(" sky130_fd_pr__pfet_01v8_lvt ") == 5 * 5 + 6 * 5
     assert text.count(" sky130_fd_pr__nfet_01v8_lvt ") == 5 * 5
 
     # Only the tt deck carries the resistors
@@ -723,15 +874,16 @@ def test_skewed_points_are_tabled():
 
 
 def test_resistances_from_currents():
-    raw = {"vr0": np.array([-1 / 1430.0] * 3), "vr1": np.array([-1 / 14100.0] * 3),
-           "vr2": np.array([-1 / 356.0] * 3), "vr3": np.array([-1 / 2905.0] * 3)}
+    ohms = [1430.0, 14100.0, 713.0, 1282.0, 356.0, 2905.0]
+    raw = {f"vr{index}": np.array([-1 / ohm] * 3) for index, ohm in enumerate(ohms)}
     entries = tables.resistances(raw)
-    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.41, 5.0), (1.41, 60.0), (5.73, 5.0), (5.73, 50.0)]
-    assert [e["ohm"] for e in entries] == pytest.approx([1430.0, 14100.0, 356.0, 2905.0])
-    del raw["vr2"]
-    with pytest.raises(tables.TableError, match="no current vr2"):
+    assert [(e["w_um"], e["l_um"]) for e in entries] == [(1.41, 5.0), (1.41, 60.0), (2.85, 5.0), (2.85, 10.0),
+                                                         (5.73, 5.0), (5.73, 50.0)]
+    assert [e["ohm"] for e in entries] == pytest.approx(ohms)
+    del raw["vr4"]
+    with pytest.raises(tables.TableError, match="no current vr4"):
         tables.resistances(raw)
-    raw["vr2"] = np.zeros(3)
+    raw["vr4"] = np.zeros(3)
     with pytest.raises(tables.TableError, match="w=5.73 l=5.0 returned no current"):
         tables.resistances(raw)
 
