@@ -13,11 +13,13 @@ schematic unless a row names the first cut.
      - Plan
      - As built
      - Reason
-   * - Input pair length
-     - L <= 0.5 um
-     - 32/1 um, bias core at the same length
+   * - Input pair
+     - L <= 0.5 um, 75 uA tail
+     - 72/1.5 um at 60 uA a device, 120 uA tail, bias core at L = 1
      - gm/gds of about 20 at 0.5 um left the gain at gain 8 2.2 % low
-       (*Open-loop gain short with a 0.5 um input pair*)
+       (*Open-loop gain short with a 0.5 um input pair*), and the area holds
+       the offset sigma under 2 mV (*Offset sigma held by the input pair's
+       area*)
    * - Input pair n-well
      - on the common source
      - on vdd
@@ -25,10 +27,19 @@ schematic unless a row names the first cut.
        could not (*Input pair headroom at ff_hot*)
    * - Level shift of the pair's drains
      - between M3's drain and the mirror gates, where the tables ask for it
-     - at both drains: mg 0.15 V above d1 and xg 0.13 V above x at tt, 20 uA
-       through res_high_po with a matched source and sink on each side
+     - at both drains: mg 0.25 V above d1 and xg 0.13 V above x at tt, 18 uA
+       from a pb source through res_high_po on each side, returned through
+       M3 and M4 with no sinks
      - the pair fell into triode at fs and 85 C, where the n-well on vdd
-       alone was not enough (*Input pair in triode at fs and 85 C*)
+       alone was not enough (*Input pair in triode at fs and 85 C*); the
+       sinks added noise and gds at x, and lower shift currents cost
+       bandwidth (*Bandwidth lost to a large level-shift resistor*)
+   * - Mirror load
+     - M3/M4 to vss
+     - nfet_01v8_lvt 56/2 um, each on its own 750 Ohm res_high_po
+     - the degeneration cuts the mirror's noise and gds at x; a cascode ran
+       out of headroom at x (*Loop gain short of 66 dB at the fast, hot
+       corners*)
    * - M6
      - near 12.5 S/A
      - nfet_01v8_lvt 384/0.75 um, 0.83 uA/um at tt
@@ -36,18 +47,20 @@ schematic unless a row names the first cut.
        too short*, then *Output driver in triode at out = 0.15 V*)
    * - Cc and Rz
      - 1.0 pF on x, zero on p2
-     - 1.0 pF and 2.35 kOhm on M6's gate xg, with a 0.8 pF bypass of the
+     - 1.7 pF and 1.6 kOhm on M6's gate xg, with a 0.8 pF bypass of the
        x-side shift
      - keeps the shift resistor out of the Miller loop (*Phase margin at
-       ff_cold after the longer M6* for the first cut's 1.1 pF)
+       ff_cold after the longer M6* for the first cut's 1.1 pF); Cc grew
+       with gm1
    * - R_B and Rz width
      - 1 um
      - 1.41 um, a width that the layout generator draws
      - the generator draws res_high_po at five widths only
    * - I5 and I7
      - 75 uA and 300 uA
-     - 80 uA and 320 uA
-     - whole multiples (8 and 32) of the 10 uA bias branch
+     - 120 uA and 320 uA
+     - whole multiples (12 and 32) of the 10 uA bias branch; the larger I5
+       lowers the noise of every stage-1 device referred to the input
    * - Isolation gate
      - <= 300 Ohm at ss_cold
      - lvt 60/0.15 um and 170/0.42 um, 254 Ohm

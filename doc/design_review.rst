@@ -50,11 +50,11 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - gm6 = 10 gm1 with I7 = 2 I5 puts M6 at 25 S/A, which no device
        reaches at 85 C, and its gate capacitance pulls p2 to about 2 GBW.
      - serious
-     - I7 = 4 I5 (320 uA). M6 is 384/0.75 um for gain at out = 0.15 V, and
-       Cc is 1.0 pF with Rz at 2.35 kOhm on M6's gate.
+     - I7 = 4 I5 of the first cut (320 uA). M6 is 384/0.75 um for gain at
+       out = 0.15 V, and Cc is 1.7 pF with Rz at 1.6 kOhm on M6's gate.
      - sizing script prints both cuts (``make sizing``, recorded in
        *First cut of the op-amp*); loop_g1 and ac_g8 at every corner
-       (pm_g1 worst 61.3 deg at ff_cold, bw_g8 worst 4.79 MHz at ss_hot).
+       (pm_g1 worst 60.5 deg at ff_cold, bw_g8 worst 4.56 MHz at ss_hot).
        The I7 = 2 I5 cut stays a recorded failing case.
    * - DR3
      - At ff_hot with the input at 18.75 mV, the lvt pair's drain headroom
@@ -64,10 +64,10 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        body effect raises VSG by about 0.2 V at the bottom of the input range
        and by little at the top (*Input pair headroom at ff_hot*). The level
        shift of C1 now adds 0.13 to 0.2 V at both drains.
-     - sizing script prints both margins (+137 mV and +132 mV over the
+     - sizing script prints both margins (+174 mV and +189 mV over the
        50 mV guard at ff_hot); function runs gain 8 from out = 0.15 V to
-       1.35 V at every corner (worst 0.97 % at ff_hot); gain_g8 at ff_hot
-       0.85 %; swing_g8 at every corner (worst 1.36 Vpp).
+       1.35 V at every corner (worst 1.23 % at ff_hot); gain_g8 at ff_hot
+       1.11 %; swing_g8 at every corner (worst 1.40 Vpp).
    * - DR4
      - Gain 2, not gain 1, is the least stable code, because of the pole of
        the tap resistance with the capacitance at fb.
@@ -75,7 +75,7 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - Ladder units of 1.64 kOhm (6.6 kOhm at the gain-2 tap), small sense
        gates, every code held to 55 deg.
      - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 61.3 deg, gain 1 at ff_cold; gain 2 at least 79.7 deg, so
+       (worst 60.5 deg, gain 1 at ff_cold; gain 2 at least 79.0 deg, so
        gain 1 is the least stable code here); step_g2 prints
        overshoot_pct.
    * - DR5
@@ -90,8 +90,8 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - Nothing checked that out is high-impedance in power-down.
      - moderate
      - wakeup holds out at 1.0 V and at 1.35 V before each release.
-     - wakeup at every corner; project row hold_droop (worst 4.51 mV at
-       ff_hot in the sign-off, and 5.34 mV at ff, 1.62 V, 85 C among the
+     - wakeup at every corner; project row hold_droop (worst 4.46 mV at
+       ff_hot in the sign-off, and 5.35 mV at sf, 1.98 V, 85 C, res low among the
        crossings of ``make crossings``); fault
        ``iso_pmos_on`` fails spec:hold_droop.
    * - DR7
@@ -100,8 +100,8 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - noise_g8 integrates from 1 Hz to the -3 dB frequency that the same
        deck measures first, with the method of ac_g8.
      - noise_g8 prints band_mhz beside noise_uvrms at every corner. band_mhz
-       equals ac_g8's bw_mhz to the printed digit at all five corners (4.79
-       to 9.96 MHz).
+       equals ac_g8's bw_mhz to the printed digit at all five corners (4.56
+       to 9.78 MHz).
    * - 8
      - The wakeup row could pass an amplifier that never wakes, because it
        settled to the output's own value 5 us later.
@@ -109,7 +109,7 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - Each wake-up is entered from active operation, and out must settle to
        the value recorded in active operation at the same input. A wake-up
        that never reaches it reports its whole window.
-     - wakeup at every corner (worst 0.55 us at ss_cold); measurement tests
+     - wakeup at every corner (worst 0.67 us at ss_cold); measurement tests
        for a reference from an earlier level and for a never-reached
        reference.
    * - 9
@@ -119,8 +119,10 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - The shortest benches run at ss with low resistance, at ff and 1.62 V,
        at ff with high resistance, and at sf and fs (C1). In the first cut
        function missed at ff, 1.62 V, 85 C (1.502 %); with the redesign
-       every binding and project row holds at every crossing (function
-       0.96 % there in ``make crossings`` on the drawn macro).
+       every locked row holds at every crossing (function 0.97 % there in
+       ``make crossings`` on the drawn macro of 2026-12-25), and the
+       project rows active_current_max and offset_sigma_max, set at tt,
+       miss at some crossings as *Crossings of the ranges* lists.
      - ``make crossings``, recorded in *Crossings of the ranges*; the sizing
        script prints the headroom at the low-resistance crossing.
    * - C1
@@ -129,16 +131,16 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        function read 3.28 % and 4.82 % (first cut).
      - serious
      - Both of the pair's drains sit one resistor drop below the gates they
-       feed (mg for M3 and M4, xg for M6), with a 20 uA source and sink on
-       each side. Cc and Rz moved to xg, a 0.8 pF MIM bypasses the x-side
+       feed (mg for M3 and M4, xg for M6), with an 18 uA source on each
+       side whose current returns through the mirror. Cc and Rz moved to xg, a 0.8 pF MIM bypasses the x-side
        resistor, and M6 became 384/0.75 um. *Input pair in triode at fs and
        85 C* and *Output driver in triode at out = 0.15 V* record the steps.
      - ``make crossings`` with sf and fs at both supply and temperature
-       ends, passives both ways: every row holds at all 21 crossings (at
-       fs, 1.62 V, 85 C with high resistance gain_error_g8 0.74 % and
-       function 0.96 %). The sizing script prints both drain margins at every corner
-       and crossing. The 50 mV guard is missed by 14 to 21 mV at fs, 1.62 V,
-       85 C, where the benches above decide.
+       ends, passives both ways: every locked row holds at all 21 crossings
+       (at fs, 1.62 V, 85 C with high resistance gain_error_g8 0.42 % and
+       function 0.58 %, run of 2026-12-25). The sizing script prints both
+       drain margins at every corner and crossing, and every margin holds
+       its 50 mV guard (least +7 mV, for M2 at that crossing).
    * - L1
      - With the core drawn, the planted faults no_startup and iso_pmos_on
        patched schematics that were no longer simulated.
@@ -150,11 +152,11 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        script as well (M4).
      - faults check of ``signoff run signoff/baogainstage.toml`` in CI:
        no_startup fails spec:startup (29.9 us at ss_cold) and iso_pmos_on
-       fails spec:hold_droop at four of the five corners (14.1 mV at
-       ss_hot, 9.70 mV at the one that holds). ladder_unit_short, one
+       fails spec:hold_droop at four of the five corners (14.3 mV at
+       ss_hot, 9.80 mV at the one that holds). ladder_unit_short, one
        ladder half 5 um long, moves the fitted beta8 to 0.127 and fails the
-       model's gain error at gain 8 (2.34 % at tt, 2.69 % at ff_hot). The layout fault rz_short, Rz
-       drawn 7.5 um long, is caught by the LVS of ``signoff/pga_core.toml``.
+       model's gain error at gain 8 (2.05 % to 2.88 %, 2.88 % at ff_hot). The
+       layout fault rz_short, Rz drawn 5 um long against 6 um, is caught by the LVS of ``signoff/pga_core.toml``.
    * - L2
      - A level shift between M3's drain and the mirror gates alone cannot
        mend C1, because M2's drain sits at M6's gate voltage.
@@ -181,16 +183,20 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        would be drawn 41 % off.
      - moderate
      - R_B is 1.41 x 57 um and Rz 1.41 x 9 um, within 0.3 % and 1 % of the
-       first-cut values. Every schematic row was run again.
+       first-cut values. Every schematic row was run again. The redesigned
+       core's Rz is 1.41 x 6 um and its degeneration resistors 2.85 x 5.3 um,
+       both widths that the generator draws.
      - lvs of ``signoff run signoff/pga_core.toml``; the five corners on the
        schematic and the crossings.
    * - L5
      - ABBA rows with shared diffusion end on a drain, and mp1 cannot share
        the K devices' well.
      - moderate
-     - The pair and the mirror are drawn as AABB over BBAA, ending on the
-       common source. mp1 has its own n-well on vdd between the two K
-       devices' wells on rs. R_B's dummy strips are tied to vss.
+     - The pair is drawn as AAAABBBB over BBBBAAAA, ending on the common
+       source. The mirror, whose sources now sit on their own degeneration
+       resistors, is drawn in halves AB over BA with no shared diffusion.
+       mp1 has its own n-well on vdd between the two K devices' wells on rs.
+       R_B's and the degeneration resistors' dummy strips are tied to vss.
      - lvs of ``signoff run signoff/pga_core.toml``.
    * - L6
      - The flow would buffer the ports and size the pd drivers for no load,
@@ -213,10 +219,16 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        mirror's. Output noise at gain 8 rose to 392 to 530 uVrms, and the
        loop crossover per mA of supply fell.
      - moderate
-     - Open. The shift devices are to run at low gm/ID, or with less
-       current and more resistance, in the loop-gain, noise and offset work.
-     - noise_g8 and supply at every corner (392 to 530 uVrms and 0.43 mA at
-       tt on this revision); the per-device noise table is not written yet.
+     - Both sinks are gone: each shift current now returns through the
+       mirror, and the two pb sources run at 18 uA at L = 2. Less current
+       with more resistance was tried and cost bandwidth (*Bandwidth lost to
+       a large level-shift resistor*). The mirror is degenerated, and the
+       pair runs at 120 uA.
+     - noise_g8 and supply at every corner, with the project rows
+       noise_g8_max (218 to 299 uVrms, at most 350) and active_current_max
+       (0.466 mA at tt, at most 0.5) in ``make check`` of 2026-12-25; the
+       per-device noise table before and after in *Noise split and stage
+       gains* (``python3 -m baogainstage.analysis``, run of 2026-12-25).
    * - N2
      - The stock flow's routed GDS of pga_ctrl fails DRC on its own, with
        met3 pin stubs under the minimum area, and Magic reads none of its
@@ -233,12 +245,14 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - The ladder's value was lowered to 1.64 kOhm a unit, so the gain-2 tap
        is 6.6 kOhm, and the sizing script prints the tap pole at every
        corner and crossing against 150 MHz at ff_cold and four times the
-       gain-2 crossover. Gain from the impedance at x is open, with the
-       loop-gain work.
-     - ``make sizing`` (least tap pole 242 MHz, least ratio 7.8, run of
-       2026-12-25); loop_g1's pm_min over all four codes at every corner
-       (worst 61.3 deg at ff_cold); dc_gain at every corner (57.3 to
-       62.3 dB).
+       gain-2 crossover. The redesigned core takes its gain at x from a
+       degenerated mirror with no sinks, and grows the pair to 72/1.5 um for
+       the offset. The hand rule then reads 136 MHz at ff_cold, and loop_g1
+       decides it on the circuit.
+     - ``make sizing`` (tap pole 136 MHz and 3.5 times the crossover at
+       ff_cold, run of 2026-12-25); loop_g1's pm_min over all four codes at
+       every corner (worst 60.5 deg at ff_cold, gain 1, in ``make check`` of
+       2026-12-25); dc_gain at every corner (56.2 to 67.4 dB).
    * - M2
      - A half-strip gain-16 tap leaves the gain-16 budget without margin,
        and the 30-sample row runs at tt only.
@@ -269,18 +283,19 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
      - ladder_unit_short patches layout/pga_ladder.tcl and the schematic
        line together (xr12b 5 um long) and rebuilds with ``make layout``.
      - faults check of ``signoff run signoff/baogainstage.toml``: the fault
-       fails spec:model_gain_error_g8 (2.69 % at ff_hot, all five corners
+       fails spec:model_gain_error_g8 (2.88 % at ff_hot, all five corners
        outside).
    * - W1
      - The model has no lag in its feedback factor, so the drawn ladder's RC
        and the capacitance at fb left it behind the transistors (model_bw_g8
        13.0 % at ff_cold against 15 %).
      - moderate
-     - Open. The tap's Thevenin resistance with the fb capacitance is to
-       become a pole of the model's feedback factor, with the class-AB
-       stage.
-     - model bench at every corner (model_bw_g8, worst 13.0 % at ff_cold on
-       this revision).
+     - The model carries the lag as a pole pfb on vo before the tap ratio,
+       fitted from the phase of fb over vo in a closed-loop run at gain 8
+       (*Model bandwidth outside 15 % after the larger input pair*).
+     - model bench at every corner, with the project row model_bw_g8_tight
+       at 10 % beside the locked 15 % (worst 3.05 % at ff_hot in ``make
+       check`` of 2026-12-25).
    * - W2
      - The macro is 241.5 by 152.7 um, most of the ladder's 17395 um2 is its
        nested cross-over tracks, and a third of the macro is empty.
@@ -310,11 +325,16 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        42, and removing every conductance at x but the pair's leaves A0
        near 64 dB.
      - serious
-     - Open, with the loop-gain, noise and offset work: the pair's gds and
-       M6's gds at low vo are to be weighed by the sizing script at ff_hot
-       at the bottom of the gain-8 range before any device changes.
-     - dc_gain at every corner (57.3 to 62.3 dB on this revision); gain_g8
-       at both of its points.
+     - Confirmed. Three designs were run (*Loop gain short of 66 dB at the
+       fast, hot corners*): a cascoded mirror and a cascode on a tapped shift
+       ran out of headroom at x, and the degenerated mirror with the longer
+       pair reaches 66 dB at tt and the cold corners only. The window for x
+       between the pair at fs, 85 C and M4 at ff, 85 C sets the ceiling.
+       The target stands in ``signoff/pending`` with its best figure.
+     - dc_gain at every corner (56.2 to 67.4 dB in ``make check`` of
+       2026-12-25) and at the crossings (*Crossings of the ranges*); the
+       conductance tables of ``make sizing`` and of *Noise split and stage
+       gains*.
    * - AB1 to AB6
      - The class-AB plan: p2 falls to 0.47 of today's with a single Miller
        capacitor (AB1), a 4 kOhm load costs stage 2 13 dB (AB2), the

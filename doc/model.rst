@@ -33,10 +33,15 @@ supply:
 
 .. math::
 
-   v_{fb} = v_{ref} + \beta_{code} (v_o - v_{ref}), \qquad
+   v_{fb} = v_{ref} + \beta_{code} (v_{lag} - v_{ref}), \qquad
+   v_{lag} = \frac{v_o}{1 + s/(2\pi p_{fb})}, \qquad
    v_{id} = v_{inp} + V_{os} - v_{fb}
 
-with beta1, beta2, beta4 and beta8 for the codes 00 to 11. The pin out
+with beta1, beta2, beta4 and beta8 for the codes 00 to 11. The pole pfb is
+the lag of fb behind vo, which the tap's resistance and the capacitance at fb
+make inside the loop. It raises the transistors' bandwidth at gain 8 by a few
+percent through a little peaking, and the model follows it only with the
+pole in place. One pole, fitted at gain 8, serves every code. The pin out
 follows the internal output vo through rout (1 Ohm). With pd high the
 transconductance is off and out connects through roff (1 GOhm), so a held
 output stays where the ADC left it. Everything is continuous-time. The model
@@ -84,14 +89,19 @@ pga_ctrl the routed netlist. Nothing is cached between runs.
    * - beta1 to beta8
      - the ladder alone at vo = 0.8 V, each select driven from the rails
      - V(fb)/V(vo)
+   * - pfb
+     - closed loop at gain 8, output 0.8 V, fb joined to the op-amp input
+     - the phase of V(fb)/V(vo) at 10 MHz, taken as one pole
 
 The bench writes the fitted card to model_parameters.txt in its run folder,
 then runs the ac_g8 deck on the model and on the transistors and prints
 bw_error_pct, the difference of their -3 dB frequencies. It also runs the
 gain-2 step on both and the gain_g8 deck on the model, whose gain error at
-gain 8 is the project row model_gain_error_g8.
+gain 8 is the project row model_gain_error_g8. bw_error_pct is held to the
+specification's 15 % by model_bw_g8 and to 10 % by the project row
+model_bw_g8_tight.
 
-The fitted I5 (31 to 50 uA) is below the 80 uA that M5 is sized for, because
+The fitted I5 is below the 120 uA that M5 is sized for, because
 a large step at gain 1 is limited by the headroom of the tail and by the
 second stage as well. It is the effective current of the slew limit that the
 transistors show, which is what the model needs.
@@ -99,10 +109,14 @@ transistors show, which is what the model needs.
 Agreement
 ---------
 
-The model's bandwidth at gain 8 comes out about 6 % below the transistors'
-at every corner. The two-pole model places GBW on the low-frequency asymptote
-and has no zero, while the transistors' loop gain near the gain-8 crossover
-(6 to 9 MHz) stays slightly above that asymptote. The tanh also steers more
+Without pfb the model's bandwidth at gain 8 came out 12 to 16 % below the
+transistors' on the redesigned core, 16.4 % at ff_cold against the 15 % of
+model_bw_g8, because the larger input pair loads fb more and the feedback lag
+grew (*Model bandwidth outside 15 % after the larger input pair* in the
+design failures). With pfb
+fitted the two agree within 1 % at tt and ff_cold (model bench, ``signoff sim
+signoff/baogainstage.toml model`` of 2026-12-25); the datasheet's model
+table gives every corner. The tanh also steers more
 softly than the input pair, so on the gain-2 step the model's mean slew is
 lower and its settling differs by up to 45 %. Judge the slew model on the
 step plot in the datasheet, and do not take settling times from the model.
