@@ -13,15 +13,15 @@ xctrl_wires g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vss pg
 * Each load is at least the drawn macro's own, as layout/top_wiring.py prints
 * it from the macro's extraction less those of the leaf cells. On the
 * extractions of `signoff extract` (baogainstage_macro, pga_core, pga_ladder;
-* run of 2026-12-25, with the redesigned core drawn) it gives fb 1.7, vo 7.8,
-* out 4.2, inp 16.1, ref 18.5, pdo 7.8, pdob 7.4, sel0 to sel3 16.8 to 18.9
-* and selb0 to selb3 17.1 to 21.1 fF.
+* run of 2026-12-26, with ref's wide lane drawn) it gives fb 1.8, vo 7.8,
+* out 4.2, inp 19.3, ref 40.2, pdo 7.8, pdob 7.4, sel0 to sel3 18.1 to 22.0
+* and selb0 to selb3 17.3 to 21.4 fF.
 cw_fbs fbs vss 5f
 cw_fbx fbx vss 10f
 cw_vo vo vss 30f
 cw_out out vss 20f
 cw_inp inp vss 20f
-cw_ref ref vss 20f
+cw_ref ref vss 45f
 cw_pdo pdo vss 10f
 cw_pdob pdob vss 10f
 cw_sel0 sel0 vss 25f

@@ -12,7 +12,7 @@ process corners, and L1 to L6 by a reading of the layout, model and logic
 plan against the first-cut netlists, by hand calculation. N1 and N2 were
 found by running the drawn core's extraction at the five corners, and M1 to
 M4 by a reading of the whole-macro, loop-gain and gain-16 plan, by hand
-calculation and single-transistor operating points. W1 to W4 were found by
+calculation and single-transistor operating points. W1 to W5 were found by
 running the drawn macro's extraction at the corners and crossings, placing
 its LEF in a small OpenROAD top and checking the plan's loop-gain arithmetic
 against the as-built conductances, and AB1 to AB6 by a reading of the
@@ -20,8 +20,9 @@ class-AB plan with single-transistor runs of the kit's models.
 
 Figures marked first cut are from the sign-off run of the first-cut schematic.
 The others are from this revision: on the extracted core and ladder from
-``signoff run signoff/baogainstage.toml`` at the five corners, and at the
-crossings from ``make crossings`` (*Crossings of the ranges*).
+``signoff run signoff/baogainstage.toml`` and on the whole macro from
+``signoff run signoff/baogainstage_macro.toml`` at the five corners, and at
+the crossings from ``make crossings`` (*Crossings of the ranges*).
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +336,13 @@ crossings from ``make crossings`` (*Crossings of the ranges*).
        2026-12-25) and at the crossings (*Crossings of the ranges*); the
        conductance tables of ``make sizing`` and of *Noise split and stage
        gains*.
+   * - W5
+     - Gain error at gain 8 on the drawn macro: 1.70 % at ff_hot, through
+       24 Ohm of ref wiring.
+     - serious
+     - A 1.85 um met4 lane doubled by met3: 6.4 Ohm (*The ref route of the
+       drawn macro*).
+     - macro_gain_error_g8: 1.18 % at ff_hot.
    * - AB1 to AB6
      - The class-AB plan: p2 falls to 0.47 of today's with a single Miller
        capacitor (AB1), a 4 kOhm load costs stage 2 13 dB (AB2), the

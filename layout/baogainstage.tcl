@@ -142,9 +142,11 @@ foreach {net y x_core y_core} {pdo 24.82 35.3 12.505 pdob 28.90 26.0 37.8} {
 
 # Channel between the core and the ladder
 # Every net crosses on its own met4 track and turns up or down in met3, so no
-# two met3 risers share a column over the same height.
+# two met3 risers share a column over the same height. ref crosses in a wide
+# lane below sel0 (drawn below), and vo's track lies at the lane's height
+# only right of the ladder's ref stub, where the lane has ended.
 step "channel"
-set track {inp 67.5 ref 68.5 vo 69.5 sel0 70.5 sel1 71.5 sel2 72.5 sel3 73.5
+set track {inp 67.5 vo 69.5 sel0 70.5 sel1 71.5 sel2 72.5 sel3 73.5
            selb0 74.5 selb1 75.5 selb2 76.5 selb3 77.5}
 set stub {sel0 106.62 sel1 109.12 sel2 111.62 sel3 114.12 ref 116.12 fb 118.62
           vo 121.12 selb0 123.12 selb1 125.62 selb2 128.12 selb3 130.62}
@@ -168,13 +170,29 @@ hwire m4 $y $turn_x $inp_x 0.4
 via3 $turn_x $y
 hwire m3 $y 0.2 $turn_x 0.4
 
-set y [dict get $track ref]
+# ref carries the ladder's whole current, and every ohm between the pin and
+# the ladder's foot adds about 0.03 % of gain error at gain 8 (ff_hot), so it
+# runs in a lane 1.85 um wide between the inp and sel0 tracks (0.35 and
+# 0.4 um from them) instead of on a track. The lane is met4 from the left strap's edge to
+# the ladder's ref stub, doubled by met3 wherever the sense-gate risers from
+# the control block leave met3 free, with via3 over the whole of each overlap,
+# and met3 alone takes it under the straps to the pin.
+set ref_low 68.05
+set ref_high 69.9
 set x [ladder [dict get $stub ref]]
-hwire m4 $y $turn_x $x 0.4
-via3 $turn_x $y
-hwire m3 $y 0.2 $turn_x 0.4
-via3 $x $y
-vwire m3 $x $y [expr {$ladder_y + 0.5}] 1.0
+set ref_end [expr {$x + 1.0}]
+set ref_m4_start [expr {[dict get $left_straps vdd] + $strap_width / 2.0 + 0.4}]
+set riser_xs [lmap {net x_pin} $gate_pin {lindex [ctrl $x_pin 0] 0}]
+set ref_gap_left [expr {[tcl::mathfunc::min {*}$riser_xs] - 0.65}]
+set ref_gap_right [expr {[tcl::mathfunc::max {*}$riser_xs] + 0.65}]
+rect m4 $ref_m4_start $ref_low $ref_end $ref_high
+rect m3 0.0 $ref_low $ref_gap_left $ref_high
+rect m3 $ref_gap_right $ref_low $ref_end $ref_high
+foreach {x1 x2} [list $ref_m4_start $ref_gap_left $ref_gap_right $ref_end] {
+    rect via3 [expr {$x1 + 0.1}] [expr {$ref_low + 0.1}] [expr {$x2 - 0.1}] [expr {$ref_high - 0.1}]
+}
+# Up to the ladder as wide as the ladder's own 2 um stub
+rect m3 [expr {$x - 1.0}] $ref_low [expr {$x + 1.0}] [expr {$ladder_y + 0.5}]
 
 # Bring vo from the core's output stage to the ladder's top end
 lassign [core 121.5 0] x0 -
@@ -219,7 +237,7 @@ hwire m3 $out_y $x0 [expr {$width - 0.2}] 0.4
 # Label the macro's pins at its edges
 step "pins"
 set pins [list \
-        ref m3 0.2 [dict get $track ref] input analog \
+        ref m3 0.2 [expr {($ref_low + $ref_high) / 2.0}] input analog \
         inp m3 0.2 [dict get $track inp] input analog \
         out m3 [expr {$width - 0.2}] $out_y output analog]
 foreach {net y} $ctrl_inputs {

@@ -19,7 +19,10 @@ well under a microsecond.
 The gain switches sit in the sense path, where no DC current flows, so their
 resistance never enters the gain. The ladder runs from the op-amp output to
 `ref` with no switch in series, and the untrimmed gain error is set by loop
-gain and resistor matching alone. The output pin is joined to the op-amp by an
+gain, resistor matching and the wire that returns the ladder's current to the
+ref pin: 6.4 Ohm on the drawn macro's extraction, where each ohm costs about
+0.03 % at gain 8 at ff_hot (*The ref route of the drawn macro*,
+doc/failures/ref_route.rst). The output pin is joined to the op-amp by an
 isolation gate outside the loop, which opens in power-down. The bias core is a
 PMOS of the input pair's flavour, length and current density, so the pair's
 gm follows 1/R_B and the bandwidth holds across corners.
@@ -87,8 +90,9 @@ extracted as one cell.
 | Phase margin of pga_core as a unity-gain follower into 2 pF, input 0.3 V through 1 kOhm, extracted (core_pm) | at least 55 deg | 65.5 | 73.9 | 79.6 | ff_cold | extracted core alone |
 | Error of the gain-8 tap's division against 1/8, pga_ladder alone, extracted, fixed-seed mismatch samples (gain_error_g8_ladder) | at most 1.5 % | 3.1e-03 |  | 0.311 | tt sample 3 | extracted ladder alone |
 | Error of the gain-8 tap's division against 1/8, pga_ladder alone, extracted, fixed-seed mismatch samples, held to the ladder's budget (gain_error_g8_ladder_budget) | at most 0.5 % | 3.1e-03 |  | 0.311 | tt sample 3 | extracted ladder alone |
-| Closed-loop -3 dB bandwidth at gain 8 into 2 pF, whole macro extracted (macro_bw_g8) | at least 4 MHz | 4.55 | 6.46 | 9.76 | ss_hot | extracted whole macro |
-| Closed-loop -3 dB bandwidth at gain 8 into 2 pF on the whole macro, with the margin that gain 16 needs (macro_bw_g8_margin) | at least 4.2 MHz | 4.55 | 6.46 | 9.76 | ss_hot | extracted |
+| Closed-loop -3 dB bandwidth at gain 8 into 2 pF, whole macro extracted (macro_bw_g8) | at least 4 MHz | 4.53 | 6.42 | 9.69 | ss_hot | extracted whole macro |
+| Closed-loop -3 dB bandwidth at gain 8 into 2 pF on the whole macro, with the margin that gain 16 needs (macro_bw_g8_margin) | at least 4.2 MHz | 4.53 | 6.42 | 9.69 | ss_hot | extracted whole macro |
+| Gain error at gain 8 on the whole macro, output 0.15 V to 1.35 V, ref held at its pin (macro_gain_error_g8) | at most 1.5 % | 0.134 | 0.203 | 1.18 | ff_hot | extracted whole macro |
 <!-- end of rows -->
 
 The project rows noise_g8_max, offset_sigma_max and active_current_max hold
@@ -173,7 +177,7 @@ off the ladder above y = 113.5 um by a routing blockage of your own.
 | vdd | inout | power | met4 | bottom to top | x 233.90 to 235.90 |
 | vss | inout | ground | met4 | bottom to top | x 1.00 to 3.00 |
 | vss | inout | ground | met4 | bottom to top | x 237.50 to 239.50 |
-| ref | input | analog | met3 | left | y 68.30 to 68.70 |
+| ref | input | analog | met3 | left | y 68.05 to 69.90 |
 | inp | input | analog | met3 | left | y 67.30 to 67.70 |
 | out | output | analog | met3 | right | y 30.80 to 31.20 |
 | g1 | input | signal | met3 | left | y 21.54 to 21.94 |

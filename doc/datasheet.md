@@ -60,8 +60,12 @@ power-down clamps.
 
 Set g1 and g0 for the gain and hold them while the ADC samples. The output
 is the input times the gain, referred to ref, so tie ref to the same quiet
-ground as the ADC. Change the code only between conversions and allow the
-settling time below after a change.
+ground as the ADC. The ladder's current returns through ref, so every ohm in
+series with it, the macro's own 6.4 Ohm of wire included, lowers the gain, by
+about 0.03 % an ohm at gain 8 at ff_hot (macro_gain_g8 with the macro's
+route at 24.2 and at 6.4 Ohm, *The ref route of the drawn macro*); keep the
+wire from the pin to that ground short and wide. Change the code only
+between conversions and allow the settling time below after a change.
 
 With pd = 1 the bias, both stages and the ladder current are off, the
 isolation gate opens, and out keeps the charge that the ADC left on it. The
@@ -140,8 +144,9 @@ samples. Rows marked stretch or reported gate nothing.
 | Phase margin of pga_core as a unity-gain follower into 2 pF, input 0.3 V through 1 kOhm, extracted (core_pm) | at least 55 deg | 65.5 | 73.9 | 79.6 | ff_cold | extracted core alone |
 | Error of the gain-8 tap's division against 1/8, pga_ladder alone, extracted, fixed-seed mismatch samples (gain_error_g8_ladder) | at most 1.5 % | 3.1e-03 |  | 0.311 | tt sample 3 | extracted ladder alone |
 | Error of the gain-8 tap's division against 1/8, pga_ladder alone, extracted, fixed-seed mismatch samples, held to the ladder's budget (gain_error_g8_ladder_budget) | at most 0.5 % | 3.1e-03 |  | 0.311 | tt sample 3 | extracted ladder alone |
-| Closed-loop -3 dB bandwidth at gain 8 into 2 pF, whole macro extracted (macro_bw_g8) | at least 4 MHz | 4.55 | 6.46 | 9.76 | ss_hot | extracted whole macro |
-| Closed-loop -3 dB bandwidth at gain 8 into 2 pF on the whole macro, with the margin that gain 16 needs (macro_bw_g8_margin) | at least 4.2 MHz | 4.55 | 6.46 | 9.76 | ss_hot | extracted |
+| Closed-loop -3 dB bandwidth at gain 8 into 2 pF, whole macro extracted (macro_bw_g8) | at least 4 MHz | 4.53 | 6.42 | 9.69 | ss_hot | extracted whole macro |
+| Closed-loop -3 dB bandwidth at gain 8 into 2 pF on the whole macro, with the margin that gain 16 needs (macro_bw_g8_margin) | at least 4.2 MHz | 4.53 | 6.42 | 9.69 | ss_hot | extracted whole macro |
+| Gain error at gain 8 on the whole macro, output 0.15 V to 1.35 V, ref held at its pin (macro_gain_error_g8) | at most 1.5 % | 0.134 | 0.203 | 1.18 | ff_hot | extracted whole macro |
 <!-- end of rows -->
 
 ![Closed-loop response at all four gains](plots/ac_gains.png)
@@ -256,7 +261,11 @@ the three blocks and routes between them, and writes the GDS and the LEF
 abstract, build/layout/baogainstage.gds and .lef. The ladder spans the top,
 pga_core stands below its middle with its fb riser under the ladder's fb
 stub, and the routed pga_ctrl sits at the bottom left. Each net between the
-blocks crosses the channel under the ladder on its own met4 track. The
+blocks crosses the channel under the ladder on its own met4 track, and ref,
+which carries the ladder's current, in a lane 1.85 um wide of met4 doubled by
+met3 wherever met3 is free, with via3 over each overlap. `signoff extract`
+of the macro and of the ladder (2026-12-26) gives 6.4 Ohm from the pin to the
+ladder's bottom resistor, 3.1 Ohm of it inside the ladder. The
 supplies run as four met4 straps 2 um wide over the whole height, vss and
 vdd in the lane left of the ladder's cross-overs and vdd and vss in the lane
 right of them. Stacked vias join the core's and the ladder's met1 rails to
@@ -273,7 +282,7 @@ Magic and KLayout DRC, matches circuits/baogainstage.spice in netgen LVS
 | vdd | inout | power | met4 | bottom to top | x 233.90 to 235.90 |
 | vss | inout | ground | met4 | bottom to top | x 1.00 to 3.00 |
 | vss | inout | ground | met4 | bottom to top | x 237.50 to 239.50 |
-| ref | input | analog | met3 | left | y 68.30 to 68.70 |
+| ref | input | analog | met3 | left | y 68.05 to 69.90 |
 | inp | input | analog | met3 | left | y 67.30 to 67.70 |
 | out | output | analog | met3 | right | y 30.80 to 31.20 |
 | g1 | input | signal | met3 | left | y 21.54 to 21.94 |
