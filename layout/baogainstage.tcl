@@ -173,14 +173,17 @@ hwire m3 $y 0.2 $turn_x 0.4
 # ref carries the ladder's whole current, and every ohm between the pin and
 # the ladder's foot adds about 0.03 % of gain error at gain 8 (ff_hot), so it
 # runs in a lane 1.85 um wide between the inp and sel0 tracks (0.35 and
-# 0.4 um from them) instead of on a track. The lane is met4 from the left strap's edge to
-# the ladder's ref stub, doubled by met3 wherever the sense-gate risers from
-# the control block leave met3 free, with via3 over the whole of each overlap,
-# and met3 alone takes it under the straps to the pin.
-set ref_low 68.05
-set ref_high 69.9
+# 0.4 um from their 0.4 um wires) instead of on a track. The lane is met4
+# from the left strap's edge to the ladder's ref stub, doubled by met3
+# wherever the sense-gate risers from the control block leave met3 free,
+# with via3 over the whole of each overlap, and met3 alone takes it under
+# the straps to the pin.
+set ref_low [expr {[dict get $track inp] + 0.2 + 0.35}]
+set ref_high [expr {[dict get $track sel0] - 0.2 - 0.4}]
 set x [ladder [dict get $stub ref]]
-set ref_end [expr {$x + 1.0}]
+# half the width of the ladder's ref stub, 2 um
+set stub_half 1.0
+set ref_end [expr {$x + $stub_half}]
 set ref_m4_start [expr {[dict get $left_straps vdd] + $strap_width / 2.0 + 0.4}]
 set riser_xs [lmap {net x_pin} $gate_pin {lindex [ctrl $x_pin 0] 0}]
 set ref_gap_left [expr {[tcl::mathfunc::min {*}$riser_xs] - 0.65}]
@@ -191,8 +194,8 @@ rect m3 $ref_gap_right $ref_low $ref_end $ref_high
 foreach {x1 x2} [list $ref_m4_start $ref_gap_left $ref_gap_right $ref_end] {
     rect via3 [expr {$x1 + 0.1}] [expr {$ref_low + 0.1}] [expr {$x2 - 0.1}] [expr {$ref_high - 0.1}]
 }
-# Up to the ladder as wide as the ladder's own 2 um stub
-rect m3 [expr {$x - 1.0}] $ref_low [expr {$x + 1.0}] [expr {$ladder_y + 0.5}]
+# Up to the ladder as wide as the ladder's own stub
+rect m3 [expr {$x - $stub_half}] $ref_low $ref_end [expr {$ladder_y + 0.5}]
 
 # Bring vo from the core's output stage to the ladder's top end
 lassign [core 121.5 0] x0 -
