@@ -8,7 +8,7 @@ CONFIG := signoff/baogainstage.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
-CROSSING_BENCHES := ac_g8 step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8 noise_g8 supply model
+CROSSING_BENCHES := ac_g8 ac_g8_ends step_g2 loop_g1 gain_g8 function wakeup startup isolation swing_g8 noise_g8 supply model
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | grep -v '^crossings$$')
 MISMATCH_SAMPLES := 200
 MISMATCH_CORNERS := tt fs_1v62_hot_res_low fs_1v62_hot_res_high

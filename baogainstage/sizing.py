@@ -41,7 +41,8 @@ BUILT = {"pair_width": 72.0, "pair_length": 1.5, "core_width": 8.0, "core_length
          "m6_width": 384.0, "m6_length": 0.75, "shift_source_width": 52.0, "shift_source_length": 2.0,
          "isolation_n_width": 60.0, "isolation_n_length": 0.15, "isolation_p_width": 170.0,
          "isolation_p_length": 0.42, "rb_width": 1.41, "rb_length": 57.0, "rz_width": 1.41, "rz_length": 6.0,
-         "shift_width": 1.41, "shift1_length": 60.0, "shift2_length": 30.0, "cc_side": 29.0, "bypass_side": 20.0,
+         "shift_width": 1.41, "shift1_length": 60.0, "shift2_length": 30.0, "cc_side": 28.0, "bypass_side": 20.0,
+         "mirror_bypass_side": 12.0,
          "ladder_width": 5.73, "ladder_length": 13.2, "ladder_halves": 2, "ladder_units": 16, "tap2_units": 8,
          "fb_extra": 20e-15, "input_dc": 0.1}
 
@@ -545,11 +546,12 @@ def print_summary(tables, built, cuts, results, checks):
     print(f"  res_high_po R_B {b.rb_width:g} x {b.rb_length:g}, Rz {b.rz_width:g} x {b.rz_length:g}, "
           f"R3 {b.shift_width:g} x {b.shift1_length:g}, R6 {b.shift_width:g} x {b.shift2_length:g}, Rs "
           f"{b.degeneration_width:g} x {b.degeneration_length:g} um, ladder {b.ladder_units} units of "
-          f"{b.ladder_halves} halves {b.ladder_width:g} x {b.ladder_length:g} um; cap_mim_m3_1 Cc {b.cc_side:g} "
-          f"and C6 {b.bypass_side:g} um square")
+          f"{b.ladder_halves} halves {b.ladder_width:g} x {b.ladder_length:g} um; cap_mim_m3_1 Cc {b.cc_side:g}, "
+          f"C6 {b.bypass_side:g} and C3 {b.mirror_bypass_side:g} um square")
     print(f"  at tt: I_B {tt['i_b'] * 1e6:.2f} uA, I5 {tt['i5'] * 1e6:.0f} uA, I7 {tt['i7'] * 1e6:.0f} uA, "
           f"R_B {tt['r_b'] / 1e3:.2f} kOhm, Rz {tt['rz'] / 1e3:.2f} kOhm, ladder unit {tt['r_unit'] / 1e3:.2f} kOhm, "
-          f"Cc {tt['cc'] * 1e12:.3f} pF, C6 {tables.mim_capacitance(b.bypass_side, 'nom') * 1e12:.3f} pF")
+          f"Cc {tt['cc'] * 1e12:.3f} pF, C6 {tables.mim_capacitance(b.bypass_side, 'nom') * 1e12:.3f} pF, "
+          f"C3 {tables.mim_capacitance(b.mirror_bypass_side, 'nom') * 1e12:.3f} pF")
     print(f"  level shift at tt: {tt['i_shift'] * 1e6:.1f} uA through R3 {tt['r3'] / 1e3:.2f} kOhm (mg to d1, "
           f"{tt['i_shift'] * tt['r3']:.3f} V) and R6 {tt['r6'] / 1e3:.2f} kOhm (xg to x, "
           f"{tt['i_shift'] * tt['r6']:.3f} V), returned through M3 and M4 with no sinks")

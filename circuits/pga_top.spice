@@ -13,7 +13,7 @@ xctrl_wires g1 g0 pd sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pdo pdob vss pg
 * Each load is at least the drawn macro's own, as layout/top_wiring.py prints
 * it from the macro's extraction less those of the leaf cells. On the
 * extractions of `signoff extract` (baogainstage_macro, pga_core, pga_ladder;
-* run of 2026-12-26, with ref's wide lane drawn) it gives fb 1.8, vo 7.8,
+* run of 2026-12-26, with ref's wide lane and C3 drawn) it gives fb 1.8, vo 7.7,
 * out 4.2, inp 19.3, ref 40.2, pdo 7.8, pdob 7.4, sel0 to sel3 18.1 to 22.0
 * and selb0 to selb3 17.3 to 21.4 fF.
 cw_fbs fbs vss 5f

@@ -7,6 +7,8 @@ from pathlib import Path
 
 COLUMNS = (
     ("ac_g8", "bw_mhz", "bw_g8 (MHz)", "{:.2f}"),
+    ("ac_g8_ends", "bw_low_mhz", "bw_g8 at out 0.15 V (MHz)", "{:.2f}"),
+    ("ac_g8_ends", "bw_high_mhz", "bw_g8 at out 1.35 V (MHz)", "{:.2f}"),
     ("step_g2", "settle_ns", "settle_g2 (ns)", "{:.1f}"),
     ("loop_g1", "pm_deg", "pm_g1 (deg)", "{:.1f}"),
     ("loop_g1", "pm_min_deg", "pm_min (deg)", "{:.1f}"),

@@ -27,6 +27,8 @@ SOURCES = {
     "gain_error_g8_ladder_budget": "extracted ladder alone",
     "macro_bw_g8": "extracted whole macro",
     "macro_bw_g8_margin": "extracted whole macro",
+    "macro_bw_g8_low_out": "extracted whole macro",
+    "macro_bw_g8_high_out": "extracted whole macro",
     "macro_gain_error_g8": "extracted whole macro",
     "soc_grid_errors": "LEF in an SoC top (OpenROAD)",
     "soc_route_violations": "LEF in an SoC top (OpenROAD)",

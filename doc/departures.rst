@@ -43,15 +43,18 @@ schematic unless a row names the first cut.
    * - M6
      - near 12.5 S/A
      - nfet_01v8_lvt 384/0.75 um, 0.83 uA/um at tt
-     - saturated at out = 0.15 V with the slow NMOS at 85 C (*Output driver
-       too short*, then *Output driver in triode at out = 0.15 V*)
+     - VDS,sat near 0.1 V for the gain at out = 0.15 V with the slow NMOS
+       at 85 C, where it still leaves saturation (*Output driver too short*,
+       *Output driver in triode at out = 0.15 V*, *Gain-8 bandwidth lost at
+       the bottom of the output range*)
    * - Cc and Rz
      - 1.0 pF on x, zero on p2
-     - 1.7 pF and 1.6 kOhm on M6's gate xg, with a 0.8 pF bypass of the
-       x-side shift
+     - 1.6 pF and 1.6 kOhm on M6's gate xg, with a 0.8 pF bypass of the
+       x-side shift and a 0.3 pF bypass of the mirror-side shift
      - keeps the shift resistor out of the Miller loop (*Phase margin at
        ff_cold after the longer M6* for the first cut's 1.1 pF); Cc grew
-       with gm1
+       with gm1, and is sized at out = 0.15 V, where M6's gate-drain
+       capacitance adds to it
    * - R_B and Rz width
      - 1 um
      - 1.41 um, a width that the layout generator draws

@@ -12,7 +12,7 @@ process corners, and L1 to L6 by a reading of the layout, model and logic
 plan against the first-cut netlists, by hand calculation. N1 and N2 were
 found by running the drawn core's extraction at the five corners, and M1 to
 M4 by a reading of the whole-macro, loop-gain and gain-16 plan, by hand
-calculation and single-transistor operating points. W1 to W5 were found by
+calculation and single-transistor operating points. W1 to W6 were found by
 running the drawn macro's extraction at the corners and crossings, placing
 its LEF in a small OpenROAD top and checking the plan's loop-gain arithmetic
 against the as-built conductances, and AB1 to AB6 by a reading of the
@@ -52,10 +52,11 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        reaches at 85 C, and its gate capacitance pulls p2 to about 2 GBW.
      - serious
      - I7 = 4 I5 of the first cut (320 uA). M6 is 384/0.75 um for gain at
-       out = 0.15 V, and Cc is 1.7 pF with Rz at 1.6 kOhm on M6's gate.
+       out = 0.15 V, and Cc is 1.6 pF with Rz at 1.6 kOhm on M6's gate.
      - sizing script prints both cuts (``make sizing``, recorded in
        *First cut of the op-amp*); loop_g1 and ac_g8 at every corner
-       (pm_g1 worst 60.5 deg at ff_cold, bw_g8 worst 4.56 MHz at ss_hot).
+       (pm_g1 worst 61.8 deg at ff_cold, bw_g8 worst 4.97 MHz at ss_hot,
+       ``make check`` of 2026-12-26).
        The I7 = 2 I5 cut stays a recorded failing case.
    * - DR3
      - At ff_hot with the input at 18.75 mV, the lvt pair's drain headroom
@@ -76,7 +77,7 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - Ladder units of 1.64 kOhm (6.6 kOhm at the gain-2 tap), small sense
        gates, every code held to 55 deg.
      - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 60.5 deg, gain 1 at ff_cold; gain 2 at least 79.0 deg, so
+       (worst 61.8 deg, gain 1 at ff_cold; gain 2 at least 77.8 deg, so
        gain 1 is the least stable code here); step_g2 prints
        overshoot_pct.
    * - DR5
@@ -91,8 +92,8 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - Nothing checked that out is high-impedance in power-down.
      - moderate
      - wakeup holds out at 1.0 V and at 1.35 V before each release.
-     - wakeup at every corner; project row hold_droop (worst 4.46 mV at
-       ff_hot in the sign-off, and 5.35 mV at sf, 1.98 V, 85 C, res low among the
+     - wakeup at every corner; project row hold_droop (worst 4.48 mV at
+       ff_hot in the sign-off, and 5.33 mV at sf, 1.98 V, 85 C, res low among the
        crossings of ``make crossings``); fault
        ``iso_pmos_on`` fails spec:hold_droop.
    * - DR7
@@ -101,8 +102,8 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - noise_g8 integrates from 1 Hz to the -3 dB frequency that the same
        deck measures first, with the method of ac_g8.
      - noise_g8 prints band_mhz beside noise_uvrms at every corner. band_mhz
-       equals ac_g8's bw_mhz to the printed digit at all five corners (4.56
-       to 9.78 MHz).
+       equals ac_g8's bw_mhz to the printed digit at all five corners (4.97
+       to 10.7 MHz).
    * - 8
      - The wakeup row could pass an amplifier that never wakes, because it
        settled to the output's own value 5 us later.
@@ -110,7 +111,7 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - Each wake-up is entered from active operation, and out must settle to
        the value recorded in active operation at the same input. A wake-up
        that never reaches it reports its whole window.
-     - wakeup at every corner (worst 0.67 us at ss_cold); measurement tests
+     - wakeup at every corner (worst 0.65 us at ss_cold); measurement tests
        for a reference from an earlier level and for a never-reached
        reference.
    * - 9
@@ -121,9 +122,9 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        at ff with high resistance, and at sf and fs (C1). In the first cut
        function missed at ff, 1.62 V, 85 C (1.502 %); with the redesign
        every locked row holds at every crossing (function 0.97 % there in
-       ``make crossings`` on the drawn macro of 2026-12-25), and the
-       project rows active_current_max and offset_sigma_max, set at tt,
-       miss at some crossings as *Crossings of the ranges* lists.
+       ``make crossings`` on the drawn macro of 2026-12-26), and the
+       project rows active_current_max, set at tt, and bw_g8_low_out miss
+       at some crossings as *Crossings of the ranges* lists.
      - ``make crossings``, recorded in *Crossings of the ranges*; the sizing
        script prints the headroom at the low-resistance crossing.
    * - C1
@@ -139,7 +140,7 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - ``make crossings`` with sf and fs at both supply and temperature
        ends, passives both ways: every locked row holds at all 21 crossings
        (at fs, 1.62 V, 85 C with high resistance gain_error_g8 0.42 % and
-       function 0.58 %, run of 2026-12-25). The sizing script prints both
+       function 0.58 %, run of 2026-12-26). The sizing script prints both
        drain margins at every corner and crossing, and every margin holds
        its 50 mV guard (least +7 mV, for M2 at that crossing).
    * - L1
@@ -226,10 +227,11 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        a large level-shift resistor*). The mirror is degenerated, and the
        pair runs at 120 uA.
      - noise_g8 and supply at every corner, with the project rows
-       noise_g8_max (218 to 299 uVrms, at most 350) and active_current_max
-       (0.466 mA at tt, at most 0.5) in ``make check`` of 2026-12-25; the
+       noise_g8_max (227 to 309 uVrms, at most 350) and active_current_max
+       (0.466 mA at tt, at most 0.5) in ``make check`` of 2026-12-26; the
        per-device noise table before and after in *Noise split and stage
-       gains* (``python3 -m baogainstage.analysis``, run of 2026-12-25).
+       gains* (``python3 -m baogainstage.analysis``, runs of 2026-12-25 and
+       2026-12-26).
    * - N2
      - The stock flow's routed GDS of pga_ctrl fails DRC on its own, with
        met3 pin stubs under the minimum area, and Magic reads none of its
@@ -238,7 +240,7 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - The macro's top wires run over every pin stub of pga_ctrl, and the
        top cell labels every port.
      - drc and lvs of ``signoff run signoff/baogainstage_macro.toml``
-       (no violation, 171 devices and 8 ports match).
+       (no violation, 172 devices and 8 ports match).
    * - M1
      - Loop gain from a longer input pair loads fb and pulls the gain-2 tap
        pole under four times the crossover.
@@ -250,10 +252,10 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        degenerated mirror with no sinks, and grows the pair to 72/1.5 um for
        the offset. The hand rule then reads 136 MHz at ff_cold, and loop_g1
        decides it on the circuit.
-     - ``make sizing`` (tap pole 136 MHz and 3.5 times the crossover at
-       ff_cold, run of 2026-12-25); loop_g1's pm_min over all four codes at
-       every corner (worst 60.5 deg at ff_cold, gain 1, in ``make check`` of
-       2026-12-25); dc_gain at every corner (56.2 to 67.4 dB).
+     - ``make sizing`` (tap pole 136 MHz and 3.3 times the crossover at
+       ff_cold, run of 2026-12-26); loop_g1's pm_min over all four codes at
+       every corner (worst 61.8 deg at ff_cold, gain 1, in ``make check`` of
+       2026-12-26); dc_gain at every corner (56.2 to 67.4 dB).
    * - M2
      - A half-strip gain-16 tap leaves the gain-16 budget without margin,
        and the 30-sample row runs at tt only.
@@ -295,8 +297,8 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        fitted from the phase of fb over vo in a closed-loop run at gain 8
        (*Model bandwidth outside 15 % after the larger input pair*).
      - model bench at every corner, with the project row model_bw_g8_tight
-       at 10 % beside the locked 15 % (worst 3.05 % at ff_hot in ``make
-       check`` of 2026-12-25).
+       at 10 % beside the locked 15 % (worst 4.21 % at ff_hot in ``make
+       check`` of 2026-12-26).
    * - W2
      - The macro is 241.5 by 152.7 um, most of the ladder's 17395 um2 is its
        nested cross-over tracks, and a third of the macro is empty.
@@ -343,6 +345,13 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
      - A 1.85 um met4 lane doubled by met3: 6.4 Ohm (*The ref route of the
        drawn macro*).
      - macro_gain_error_g8: 1.18 % at ff_hot.
+   * - W6
+     - Out at 0.15 V: gain-8 bandwidth 3.85 MHz at ss_hot, as M6 leaves
+       saturation.
+     - serious
+     - Cc 1.6 pF, sized there; C3 bypasses R3 (*Gain-8 bandwidth lost at
+       the bottom of the output range*).
+     - macro_bw_g8_low_out: 4.14 MHz.
    * - AB1 to AB6
      - The class-AB plan: p2 falls to 0.47 of today's with a single Miller
        capacitor (AB1), a 4 kOhm load costs stage 2 13 dB (AB2), the

@@ -122,31 +122,31 @@ The redesigned core raises the pair's current to 120 uA and its area to
 shifts at 18 uA with their sources alone, so both currents return through the
 mirror. The tables below are the script's output for ``--circuits circuits``
 at this revision, on the schematic with estimated wire loads, run of
-2026-12-25.
+2026-12-26.
 
-Output noise at gain 8, 1 Hz to the -3 dB frequency (tt 6.40 MHz, ss_hot 4.55 MHz, ff_hot 6.67 MHz)
+Output noise at gain 8, 1 Hz to the -3 dB frequency (tt 6.94 MHz, ss_hot 4.93 MHz, ff_hot 7.20 MHz)
 
 ====================================  ========  ====  ============  ========  ============  ========
 Group                                 tt uVrms  tt %  ss_hot uVrms  ss_hot %  ff_hot uVrms  ff_hot %
 ====================================  ========  ====  ============  ========  ============  ========
-Input pair M1, M2                     134.1     25.2  137.7         24.8      141.1         22.3
-Mirror M3, M4                         132.3     24.5  140.5         25.8      144.0         23.3
-Mirror degeneration Rs3, Rs4          91.6      11.8  93.1          11.3      94.2          10.0
-Stage-1 shift source and sink         66.0      6.1   68.3          6.1       87.2          8.5
-Stage-1 shift resistor                5.9       0.0   6.5           0.1       14.9          0.2
-Stage-2 shift source, sink, resistor  62.9      5.6   65.2          5.6       87.7          8.6
-Driver M6                             5.2       0.0   5.0           0.0       6.8           0.1
-Current source M7                     3.4       0.0   3.2           0.0       4.1           0.0
-Tail M5                               4.5       0.0   4.2           0.0       9.1           0.1
-Nulling resistor                      6.2       0.1   5.9           0.0       6.5           0.0
-Ladder resistors                      122.7     21.1  121.2         19.2      127.9         18.3
-Sense, isolation and clamp gates      61.6      5.3   72.3          6.8       66.1          4.9
-Bias                                  11.6      0.2   14.6          0.3       56.2          3.6
-Logic                                 0.1       0.0   0.0           0.0       0.1           0.0
+Input pair M1, M2                     139.5     25.1  143.2         24.7      144.8         22.1
+Mirror M3, M4                         137.5     24.4  145.9         25.7      147.4         22.9
+Mirror degeneration Rs3, Rs4          95.7      11.8  97.3          11.4      96.9          9.9
+Stage-1 shift source and sink         68.8      6.1   71.1          6.1       89.3          8.4
+Stage-1 shift resistor                6.1       0.0   6.8           0.1       15.2          0.2
+Stage-2 shift source, sink, resistor  65.6      5.6   68.0          5.6       90.1          8.6
+Driver M6                             5.7       0.0   5.5           0.0       7.1           0.1
+Current source M7                     3.7       0.0   3.6           0.0       4.3           0.0
+Tail M5                               5.1       0.0   4.7           0.0       9.6           0.1
+Nulling resistor                      6.6       0.1   6.3           0.0       6.6           0.0
+Ladder resistors                      128.3     21.3  126.6         19.3      131.6         18.3
+Sense, isolation and clamp gates      64.4      5.4   75.5          6.9       68.0          4.9
+Bias                                  9.1       0.1   10.1          0.1       64.0          4.3
+Logic                                 0.1       0.0   0.1           0.0       0.1           0.0
 Other                                 0.0       0.0   0.0           0.0       0.0           0.0
-Sum of the groups                     267.0           276.7                   298.5
-noise_split total                     267.0           276.7                   298.5
-noise_g8 figure                       267.0           276.7                   298.5
+Sum of the groups                     278.2           288.0                   307.7
+noise_split total                     278.2           288.0                   307.7
+noise_g8 figure                       278.2           288.0                   307.7
 ====================================  ========  ====  ============  ========  ============  ========
 
 Other: none
@@ -172,7 +172,7 @@ A0 (dB)                 65.33     66.65     63.70         64.39         55.55   
 ======================  ========  ========  ============  ============  ============  ============
 
 The noise is now spread over the input pair (22 to 25 % of the power), the
-mirror with its degeneration (34 to 37 %), the ladder (18 to 21 %) and the
+mirror with its degeneration (33 to 37 %), the ladder (18 to 21 %) and the
 level shifts (12 to 17 %). At tt the conductance at x falls from 15.6 to
 13.9 uS while gm1 rises from 398 to 599 uS, so A1 rises from 26 to 43. At
 ff_hot with out at 0.3 V, M4 sits on its degeneration with x at 0.31 V and

@@ -114,8 +114,8 @@ transistors' on the redesigned core, 16.4 % at ff_cold against the 15 % of
 model_bw_g8, because the larger input pair loads fb more and the feedback lag
 grew (*Model bandwidth outside 15 % after the larger input pair* in the
 design failures). With pfb
-fitted the two agree within 1 % at tt and ff_cold (model bench, ``signoff sim
-signoff/baogainstage.toml model`` of 2026-12-25); the datasheet's model
+fitted the two agree within 2.6 % at tt and ff_cold (model bench in ``make
+check`` of 2026-12-26); the datasheet's model
 table gives every corner. The tanh also steers more
 softly than the input pair, so on the gain-2 step the model's mean slew is
 lower and its settling differs by up to 45 %. Judge the slew model on the

@@ -21,7 +21,7 @@ the drain margins of the input pair and of M4, the conductance budgets at x
 and vo, and the gain-2 tap pole at every corner and crossing. ``--verbose``
 adds every figure of both first cuts and of the design as built.
 
-Every figure in this guide comes from two runs of 2026-12-25 on this
+Every figure in this guide comes from two runs of 2026-12-26 on this
 revision, on tables built by ``make tables`` with ngspice-45 and the sky130A
 kit. The summary run is ``make sizing``, which rebuilt the tables before it
 ran the script, and the verbose run is
@@ -138,8 +138,8 @@ nfet_01v8_lvt 384/0.75 um and M7 is pfet_01v8 320/1 um. Each level shift is a
 pfet_01v8 52/2 um source on pb that feeds a res_high_po 1.41 um wide, 60 um
 long from mg to d1 (R3) and 30 um long from xg to x (R6). R_B (57 um) and Rz
 (6 um) are res_high_po of the same width, a width that the layout generator
-draws. Cc is 29 x 29 um of cap_mim_m3_1 on xg, and C6 (20 x 20 um) bypasses
-the x-side shift resistor.
+draws. Cc is 28 x 28 um of cap_mim_m3_1 on xg, C6 (20 x 20 um) bypasses
+the x-side shift resistor, and C3 (12 x 12 um) bypasses R3.
 
 The script evaluates these sizes, which are the defaults of its ``--built-*``
 options, on the same tables, and its tests compare them with the netlists.
@@ -158,7 +158,7 @@ width, at 5 and 10 um for the 2.85 um width and at 5 and 50 um for the
 the two of its width, so every resistor but R3 is interpolated, not
 measured. At tt the summary run gives R_B 13.41 kOhm, Rz 1.66 kOhm, R3
 14.10 kOhm, R6 7.19 kOhm, Rs 747 Ohm and a ladder unit of 1.64 kOhm, with Cc
-at 1.699 pF and C6 at 0.812 pF. The bias core runs at I_B = 9.39 uA there,
+at 1.585 pF, C6 at 0.812 pF and C3 at 0.295 pF. The bias core runs at I_B = 9.39 uA there,
 which gives I5 = 113 uA and I7 = 301 uA. I7 is therefore 8/3 of I5 as built,
 not the 4 I5 of the departure.
 
@@ -179,54 +179,57 @@ not the 4 I5 of the departure.
      - 5.81
      - 98.3
      - 1466
-     - 1.699
-     - 54.0
-     - 3.35
-     - 6.27
+     - 1.585
+     - 57.9
+     - 3.06
+     - 6.69
    * - ss_cold
      - 526
      - 4.71
      - 94.9
      - 1472
-     - 1.907
-     - 43.9
-     - 3.44
-     - 5.15
+     - 1.779
+     - 47.0
+     - 3.15
+     - 5.49
    * - ss_hot
      - 475
      - 4.71
      - 94.9
      - 1433
-     - 1.907
-     - 39.6
-     - 3.87
-     - 4.65
+     - 1.779
+     - 42.5
+     - 3.54
+     - 4.96
    * - ff_cold
      - 733
      - 7.17
      - 101.9
      - 1521
-     - 1.503
-     - 77.7
-     - 2.71
-     - 8.93
+     - 1.401
+     - 83.3
+     - 2.47
+     - 9.52
    * - ff_hot
      - 650
      - 7.12
      - 102.1
      - 1539
-     - 1.503
-     - 68.8
-     - 3.01
-     - 7.91
+     - 1.401
+     - 73.8
+     - 2.74
+     - 8.43
 
 Both p2/GBW and the gain-8 bandwidth estimate hold at the five corners. The
-ratio is least at ff_cold (2.71 against 2.2), and the estimate is least at
-ss_hot (4.65 MHz against 4.6 MHz). Cc grew with gm1 to hold GBW near the
-first cut's 55 MHz at tt. Rz is 1.66 kOhm at tt, more than twice the 697 Ohm
-that would put the zero on p2, so the zero lies in the left half-plane at
-0.35 times p2 (0.31 to 0.41 over the five corners). Rz was set on the circuit
-by the loop_g1 phase margin at ff_cold.
+ratio is least at ff_cold (2.47 against 2.2), and the estimate is least at
+ss_hot (4.96 MHz against 4.6 MHz). Cc grew with gm1 to hold GBW near the
+first cut's 55 MHz at tt, and was then cut to 28 um for the bottom of the
+output range: the estimate takes M6 saturated, and at out = 0.15 V its
+gate-drain capacitance adds to Cc (*Gain-8 bandwidth lost at the bottom of
+the output range*). Rz is 1.66 kOhm at tt, more than twice the 749 Ohm that
+would put the zero on p2, so the zero lies in the left half-plane at 0.38
+times p2 (0.34 to 0.45 over the five corners). Rz was set on the circuit by
+the loop_g1 phase margin at ff_cold.
 
 The isolation gate (nfet_01v8_lvt 60/0.15 um and pfet_01v8_lvt 170/0.42 um)
 is listed but not evaluated, because the tables hold no triode sweep. The
@@ -578,42 +581,42 @@ circuit at every gain through pm_min.
      - 6.56
      - 221
      - 109
-     - 27.0
-     - 4.1
+     - 28.9
+     - 3.8
    * - ss_cold
      - 1.81
      - 7.26
      - 184
      - 119
-     - 21.9
-     - 5.4
+     - 23.5
+     - 5.1
    * - ss_hot
      - 1.93
      - 7.72
      - 221
      - 93
-     - 19.8
-     - 4.7
+     - 21.2
+     - 4.4
    * - ff_cold
      - 1.36
      - 5.43
      - 216
      - 136
-     - 38.8
-     - 3.5
+     - 41.7
+     - 3.3
    * - ff_hot
      - 1.45
      - 5.78
      - 251
      - 110
-     - 34.4
-     - 3.2
+     - 36.9
+     - 3.0
 
-At ff_cold the pole is 136 MHz, 3.5 times the 38.8 MHz crossover, so it
+At ff_cold the pole is 136 MHz, 3.3 times the 41.7 MHz crossover, so it
 misses both limits there. Over all corners and crossings the lowest pole is
-86 MHz (fs_1v62_hot_res_high) and the lowest ratio is 3.1
-(fs_1v98_hot_res_low), and the ratio falls below 4 at ff_cold, ff_hot and
-nine crossings. From ``signoff sim`` of the schematic (run of 2026-12-25),
+86 MHz (fs_1v62_hot_res_high) and the lowest ratio is 2.9
+(fs_1v62_hot_res_low and fs_1v98_hot_res_low), and the ratio falls below 4 at
+tt, ff_cold, ff_hot and 13 crossings. From ``signoff sim`` of the schematic (run of 2026-12-25),
 loop_g1 reads a phase margin of 82.6 deg at gain 2 and 60.7 deg at gain 1 at
 ff_cold, against 55 deg, so the tap pole that the hand rule flags costs
 little on the circuit.
@@ -646,9 +649,9 @@ three headings.
        range, and M5 VSD,sat at ss_cold and at ss_cold_low_r)
      - exit 2
 
-In the summary run 133 of the 166 as-built checks pass. The checks missed in
+In the summary run 128 of the 166 as-built checks pass. The checks missed in
 the hand calculation are A0 at tt, ss_hot, ff_hot and 15 crossings (51.8 to
 64.9 dB), M7's VSD,sat at ff_hot (0.205 V against 0.2 V), M4's drain margin
 at ff_hot and ff_hot_low_vdd (-3 mV), the tap pole at ff_cold (136 MHz) and
-its ratio to the crossover at ff_cold, ff_hot and nine crossings (3.1 to
-3.9). No as-built check misses outside these, so the script exits with 0.
+its ratio to the crossover at tt, ff_cold, ff_hot and 13 crossings (2.9 to
+4.0). No as-built check misses outside these, so the script exits with 0.

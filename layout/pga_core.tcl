@@ -306,6 +306,16 @@ via2 56.23 32.8
 via2 66.97 32.8
 via2 89.5 32.8
 
+# Place the bypass of the mg resistor right of the mirror, d1 on its bottom
+# plate and mg on its top plate
+place xc3 sky130_fd_pr__cap_mim_m3_1 0 77.6 16.0 w 12 l 12
+hwire m2 34.4 63.39 72.0
+via2 72.0 34.4
+vwire m3 72.0 21.0 34.4
+via3 61.6 35.0
+hwire m4 35.0 61.6 77.6
+vwire m4 77.6 21.0 35.0
+
 # Place the x clamp
 place xmcx sky130_fd_pr__nfet_01v8 0 86.0 1.73 w 1 l 0.15 nf 1 {*}$standing
 down 86.22 1.075
@@ -354,8 +364,8 @@ via1 116.0 52.605
 stub 116.0 40.2 52.765
 via1 116.0 40.2
 
-place xcc sky130_fd_pr__cap_mim_m3_1 0 105.0 50.0 w 29 l 29
-rect m3 120.3 49.5 121.65 51.5
+place xcc sky130_fd_pr__cap_mim_m3_1 0 105.0 49.5 w 28 l 28
+rect m3 119.8 49.5 121.65 51.5
 
 # Place M6 under C6
 place xm6 sky130_fd_pr__nfet_01v8_lvt 0 104.5 9.23 w 16 l 0.75 nf 24 {*}$standing

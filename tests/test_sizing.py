@@ -569,6 +569,7 @@ def test_built_defaults_are_the_netlist_sizes():
     assert size_of("pga_stage2", "xrz") == (b.rz_width, b.rz_length)
     assert size_of("pga_stage2", "xcc") == (b.cc_side, b.cc_side)
     assert size_of("pga_stage2", "xc6") == (b.bypass_side, b.bypass_side)
+    assert size_of("pga_stage1", "xc3") == (b.mirror_bypass_side, b.mirror_bypass_side)
 
     # Both level shifts, each with its own resistor length, and the mirror's degeneration
     for cell, length in (("pga_stage1", b.shift1_length), ("pga_stage2", b.shift2_length)):
