@@ -298,7 +298,7 @@ via1 40.945 34.4
 
 # Join mg, d1 and x across the stage
 hwire m2 36.0 39.055 61.6
-hwire m2 34.4 40.945 63.39
+hwire m2 34.4 40.945 72.0
 via2 59.81 34.4
 via2 63.39 34.4
 hwire m2 32.8 56.23 89.5
@@ -306,10 +306,9 @@ via2 56.23 32.8
 via2 66.97 32.8
 via2 89.5 32.8
 
-# Place the bypass of the mg resistor right of the mirror, d1 on its bottom
-# plate and mg on its top plate
+# Place the bypass of the mg resistor right of the mirror, at the end of d1's
+# met2 wire, with d1 on its bottom plate and mg on its top plate
 place xc3 sky130_fd_pr__cap_mim_m3_1 0 77.6 16.0 w 12 l 12
-hwire m2 34.4 63.39 72.0
 via2 72.0 34.4
 vwire m3 72.0 21.0 34.4
 via3 61.6 35.0
