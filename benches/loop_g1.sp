@@ -26,18 +26,10 @@ vsrc src 0 dc 0.3
 .control
 set num_threads=1
 
-* codes 1, 2, 4, 8 with their inputs
-let codes_g1 = vector(4)
-let codes_g0 = vector(4)
-let codes_in = vector(4)
-let codes_g1[2] = 1
-let codes_g1[3] = 1
-let codes_g0[1] = 1
-let codes_g0[3] = 1
-let codes_in[0] = 0.3
-let codes_in[1] = 0.175
-let codes_in[2] = 0.15
-let codes_in[3] = 0.1
+* codes 00, 01, 10, 11 (gains 1, 2, 4, 8), one run each, with their inputs
+compose codes_g1 values 0 0 1 1
+compose codes_g0 values 0 1 0 1
+compose codes_in values 0.3 0.175 0.15 0.1
 let pm_all = vector(4)
 let dc_gain_db = vector(1)
 let unity_g1_mhz = vector(1)

@@ -75,11 +75,12 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        the tap resistance with the capacitance at fb.
      - serious
      - Ladder units of 1.64 kOhm (6.6 kOhm at the gain-2 tap), small sense
-       gates, every code held to 55 deg.
-     - loop_g1 breaks the loop at all four codes; project row pm_min
-       (worst 61.8 deg, gain 1 at ff_cold; gain 2 at least 77.8 deg, so
-       gain 1 is the least stable code here); step_g2 prints
-       overshoot_pct.
+       gates. Open: gain 2 is not yet held to 55 deg, and pm_min stands in
+       ``signoff/pending``.
+     - loop_g1 breaks the loop at each of the four codes; project row
+       pm_min (gain 2 47.1 deg and gain 1 61.8 deg at ff_cold, ``make
+       check`` of 2026-12-26); step_g2 prints overshoot_pct (16.4 % at
+       ff_cold).
    * - DR5
      - The isolation gate sized at mid-range has about 1 kOhm near 0.9 V at
        ss_cold, where no bench looks.
@@ -254,8 +255,9 @@ the crossings from ``make crossings`` (*Crossings of the ranges*).
        decides it on the circuit.
      - ``make sizing`` (tap pole 136 MHz and 3.3 times the crossover at
        ff_cold, run of 2026-12-26); loop_g1's pm_min over all four codes at
-       every corner (worst 61.8 deg at ff_cold, gain 1, in ``make check`` of
-       2026-12-26); dc_gain at every corner (56.2 to 67.4 dB).
+       every corner (worst 47.1 deg at ff_cold, gain 2, in ``make check`` of
+       2026-12-26, standing in ``signoff/pending``); dc_gain at every corner
+       (56.2 to 67.4 dB).
    * - M2
      - A half-strip gain-16 tap leaves the gain-16 budget without margin,
        and the 30-sample row runs at tt only.

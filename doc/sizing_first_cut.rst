@@ -616,10 +616,11 @@ At ff_cold the pole is 136 MHz, 3.3 times the 41.7 MHz crossover, so it
 misses both limits there. Over all corners and crossings the lowest pole is
 86 MHz (fs_1v62_hot_res_high) and the lowest ratio is 2.9
 (fs_1v62_hot_res_low and fs_1v98_hot_res_low), and the ratio falls below 4 at
-tt, ff_cold, ff_hot and 13 crossings. From ``signoff sim`` of the schematic (run of 2026-12-25),
-loop_g1 reads a phase margin of 82.6 deg at gain 2 and 60.7 deg at gain 1 at
-ff_cold, against 55 deg, so the tap pole that the hand rule flags costs
-little on the circuit.
+tt, ff_cold, ff_hot and 13 crossings. On the extracted core and ladder
+(``make check`` of 2026-12-26), loop_g1 reads a phase margin of 47.1 deg at
+gain 2 and 61.8 deg at gain 1 at ff_cold, against 55 deg, so the tap's lag
+that the hand rule flags costs gain 2 its margin on the circuit. The project
+row pm_min stands in signoff/pending with this figure.
 
 Exit status
 -----------

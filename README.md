@@ -77,7 +77,7 @@ extracted as one cell.
 | Area of the drawn core (reported) (core_area) | reported | 8798 | 8798 | 8798 |  | drawn layout |
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 0.15 V, the bottom of the output range (bw_g8_low_out) | at least 4 MHz | 4.26 | 6.14 | 9.48 | ss_hot | extracted |
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 1.35 V, the top of the output range (bw_g8_high_out) | at least 4 MHz | 4.93 | 7.1 | 10.8 | ss_hot | extracted |
-| Phase margin, the worst of gains 1, 2, 4 and 8 (pm_min) | at least 55 deg | 61.8 | 69.3 | 74.1 | ff_cold | extracted |
+| Phase margin, the worst of gains 1, 2, 4 and 8 (pm_min) | at least 55 deg | 47.1 | 52.4 | 56.4 | ff_cold | extracted |
 | Change of the held output in the 1 us before pd falls (hold_droop) | at most 10 mV | 0.0671 | 0.166 | 4.48 | ff_hot | extracted |
 | Start-up branch current once the core runs (kick) | at most 0.1 uA | 1.6e-06 | 1.9e-06 | 5.8e-06 | ff_hot | extracted |
 | Isolation gate on-resistance from 0.15 to 1.35 V (ron_max) | at most 300 Ohm | 33 | 57.7 | 261 | ss_cold | extracted |
@@ -100,10 +100,13 @@ extracted as one cell.
 <!-- end of rows -->
 
 The project rows noise_g8_max, offset_sigma_max and active_current_max hold
-the core's noise, offset and current targets. A fourth target, a DC loop
-gain of at least 66 dB at every corner and crossing, is met at tt and at the
-cold corners only and stands in `signoff/pending` with its best figures
-(doc/datasheet.md, Open items).
+the core's noise, offset and current targets. Two targets stand in
+`signoff/pending` with their best figures (doc/datasheet.md, Open items): a
+DC loop gain of at least 66 dB at every corner and crossing, met at tt and at
+the cold corners only, and the project row pm_min, a phase margin of at least
+55 deg at every gain, which gain 2 misses (47.1 deg at ff_cold). Because of
+pm_min, `signoff run signoff/baogainstage.toml` ends SIGNOFF OPEN, and that
+configuration is not signed off; the other three end SIGNOFF PASS.
 
 ![Closed-loop response at gain 8](doc/plots/ac_g8.png)
 
@@ -222,8 +225,10 @@ every corner and crossing (`build/venv/bin/python -m baogainstage.sizing
 them). In the `make sizing` run of 2026-12-26 the hand-calculated tap pole was
 136 MHz at ff_cold, 3.3 times the gain-2 crossover, against a budget of
 150 MHz and 4 times; loop_g1 decides it on the circuit, where the gain-2 phase
-margin is 82.6 deg at ff_cold on the schematic. `make layout` draws the core, the ladder and then the whole macro with its
-LEF abstract into build/layout (routing pga_ctrl first if its GDS is missing),
+margin is 47.1 deg at ff_cold on the extracted core and ladder (`make check`
+of 2026-12-26), under the 55 deg of the project row pm_min. `make layout`
+draws the core, the ladder and then the whole macro with its LEF abstract
+into build/layout (routing pga_ctrl first if its GDS is missing),
 `make sim BENCH=step_g2 CORNER=ss_cold` runs one bench at one corner,
 `make crossings` runs the shortest benches at the crossings of the
 specification's ranges, and `make mismatch` runs the long mismatch run.
