@@ -36,6 +36,12 @@ SOURCES = {
 }
 WHOLE = "extracted"
 
+# bench conditions that set a row's figure and that its text leaves out
+CONDITIONS = {
+    "psrr": "at gain 8 with inp at 0.1 V",
+    "hold_droop": "the last of three in power-down, out near 1.0 V and 1.35 V",
+}
+
 # rows that no analog corner bears on, and what their one run covers
 NO_CORNER = {
     "logic_bench": "every input",
@@ -152,6 +158,8 @@ def rows_table(reports):
                 typical = numbers[0]
             worst = NO_CORNER.get(name, worst)
             about = row.get("about", name)
+            if name in CONDITIONS:
+                about = f"{about}, {CONDITIONS[name]}"
             lines.append(
                 f"| {about} ({name}) | {limit(row)} | {number(min(numbers))} | "
                 f"{'' if typical is None else number(typical)} | {number(max(numbers))} | "

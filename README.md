@@ -68,7 +68,7 @@ extracted as one cell.
 | Self-checking and reset failures of the control logic (logic_bench) | at most 0 | 0 | 0 | 0 | every input | RTL (Icarus) |
 | Routing and DRC violations of the control logic (flow_violations) | at most 0 | 0 | 0 | 0 | whole block | routed layout (OpenROAD) |
 | Worst slack at the slow and fast corners with a 5 % derate (flow_slack) | at least 0 ns | 4.04 | 4.04 | 4.04 | slow and fast Liberty | routed layout (OpenROAD) |
-| PSRR at 0.1 Hz, the smaller of VDD and VSS injection (psrr) | at least 60 dB, stretch | 65.4 | 69.8 | 70.7 | ff_hot | extracted |
+| PSRR at 0.1 Hz, the smaller of VDD and VSS injection, at gain 8 with inp at 0.1 V (psrr) | at least 60 dB, stretch | 65.4 | 69.8 | 70.7 | ff_hot | extracted |
 | Output swing at gain 8 within 5 % error (swing_g8) | at least 1.2 Vpp, stretch | 1.4 | 1.61 | 1.82 | ss_hot | extracted |
 | Open-loop DC gain (reported) (dc_gain) | reported | 56.2 | 66.2 | 67.4 |  | extracted |
 | Input offset sigma (reported) (offset_sigma) | reported | 1.66 | 1.66 | 1.66 |  | extracted |
@@ -78,7 +78,7 @@ extracted as one cell.
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 0.15 V, the bottom of the output range (bw_g8_low_out) | at least 4 MHz | 4.26 | 6.14 | 9.48 | ss_hot | extracted |
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 1.35 V, the top of the output range (bw_g8_high_out) | at least 4 MHz | 4.93 | 7.1 | 10.8 | ss_hot | extracted |
 | Phase margin, the worst of gains 1, 2, 4 and 8 (pm_min) | at least 55 deg | 47.1 | 52.4 | 56.4 | ff_cold | extracted |
-| Change of the held output in the 1 us before pd falls (hold_droop) | at most 10 mV | 0.0671 | 0.166 | 4.48 | ff_hot | extracted |
+| Change of the held output in the 1 us before pd falls, the last of three in power-down, out near 1.0 V and 1.35 V (hold_droop) | at most 10 mV | 0.0671 | 0.166 | 4.48 | ff_hot | extracted |
 | Start-up branch current once the core runs (kick) | at most 0.1 uA | 1.6e-06 | 1.9e-06 | 5.8e-06 | ff_hot | extracted |
 | Isolation gate on-resistance from 0.15 to 1.35 V (ron_max) | at most 300 Ohm | 33 | 57.7 | 261 | ss_cold | extracted |
 | Gain error at gain 8 of the model fitted at the corner (model_gain_error_g8) | at most 1.5 % | 0.31 | 0.359 | 1.16 | ff_hot | model |
@@ -100,11 +100,13 @@ extracted as one cell.
 <!-- end of rows -->
 
 The project rows noise_g8_max, offset_sigma_max and active_current_max hold
-the core's noise, offset and current targets. Two targets stand in
+the core's noise, offset and current targets. Three targets stand in
 `signoff/pending` with their best figures (doc/datasheet.md, Open items): a
 DC loop gain of at least 66 dB at every corner and crossing, met at tt and at
-the cold corners only, and the project row pm_min, a phase margin of at least
-55 deg at every gain, which gain 2 misses (47.1 deg at ff_cold). Because of
+the cold corners only, the project row pm_min, a phase margin of at least
+55 deg at every gain, which gain 2 misses (47.1 deg at ff_cold), and the
+60 dB PSRR stretch target on the whole macro, which it misses at ff_hot
+(53.9 dB at gain 1). Because of
 pm_min, `signoff run signoff/baogainstage.toml` ends SIGNOFF OPEN, and that
 configuration is not signed off; the other three end SIGNOFF PASS.
 

@@ -71,16 +71,48 @@ ground as the ADC. The ladder's current returns through ref, so every ohm in
 series with it, the macro's own 6.4 Ohm of wire included, lowers the gain, by
 about 0.03 % an ohm at gain 8 at ff_hot (macro_gain_g8 with the macro's
 route at 24.2 and at 6.4 Ohm, *The ref route of the drawn macro*); keep the
-wire from the pin to that ground short and wide. Change the code only
-between conversions and allow the settling time below after a change.
+wire from the pin to that ground short and wide.
+
+Change the code only between conversions. The settling row settle_g2 is an
+input step at a fixed code (gain 2), and a change of code can take longer.
+A change from gain 1 to gain 8 takes longer than 150 ns to settle to 1 mV
+at every sign-off corner except ff_cold. On the whole extracted macro with inp at 0.1 V, out moves from 0.10 to
+0.79 V and settles within 1 mV of its new value in 159 ns at tt, 197 ns at
+ss_cold, 227 ns at ss_hot, 181 ns at ff_hot and 104 ns at ff_cold. Changes
+from gain 8 to 1, 1 to 2, 2 to 4 and 4 to 2 settle within 63 ns at the same
+five corners. These figures come from runs by hand of 2026-12-26, with g1
+and g0 switched by 1 ns edges every 2 us.
 
 With pd = 1 the bias, both stages and the ladder current are off, the
-isolation gate opens, and out keeps the charge that the ADC left on it. The
-isolation gate's own charge moves out as it opens, by +25 mV from 0.99 V and
--8 mV from 1.33 V at ff, 1.62 V, 85 C with low resistance (the one crossing
-where this step was measured), and the held value then droops by
-at most 4.48 mV in a microsecond at the sign-off corners and 5.33 mV at the
-crossings (`signoff run signoff/baogainstage.toml` and `make crossings`). Note that the held value is not kept through wake-up. When pd falls, the isolation gate closes at
+isolation gate opens, and out keeps the charge that the ADC left on it. As
+the gate opens, out steps, and the held value then droops. The largest
+steps are near the ends of the output range, and the droop is largest near
+the top of the range with fast transistors at 85 C. The table gives runs by
+hand of the whole extracted macro at gain 8, with pd driven through a
+sky130_fd_sc_hd__buf_2 (2026-12-26). The step is the change of out from 5 ns
+before pd's 50 % point to 0.2 us after it. The droop is taken over the
+microsecond after the step (0.2 to 1.2 us after pd rises) and over the last
+of three microseconds in power-down, with out held near 1.35 V, where it is
+largest at every corner.
+
+| Corner | Step from 0.14 V (mV) | Step from 0.99 V (mV) | Step from 1.35 V (mV) | Droop from 1.35 V, first us (mV) | Droop from 1.35 V, last us (mV) |
+|---|---|---|---|---|---|
+| tt | -27.3 | +16.8 | +19.2 | -0.85 | -0.10 |
+| ss_cold | -24.5 | -4.8 | +26.9 | -1.20 | -0.01 |
+| ss_hot | -25.7 | +19.9 | +4.4 | -1.81 | -0.59 |
+| ff_cold | -35.8 | +8.5 | +31.6 | -0.34 | -0.01 |
+| ff_hot | -33.4 | +23.4 | +8.5 | -5.75 | -5.57 |
+| ff, 1.62 V, 85 C, low resistance | -25.3 | +21.8 | -22.2 | -5.99 | -5.66 |
+
+The levels are nominal. They are the outputs for inp at 17.5, 123.75 and
+168.75 mV, and the held values lie up to 24 mV below them (ff_hot). The row
+hold_droop takes the same last microsecond on the amplifier with pga_ctrl
+from its netlist and pd from a source with a 1 ns edge, with out held near
+1.0 V and 1.35 V. It reads 4.48 mV at the sign-off corners and 5.33 mV at
+the crossings (`signoff run signoff/baogainstage.toml` and `make
+crossings`), less than the whole macro's 5.57 mV at ff_hot above.
+
+Note that the held value is not kept through wake-up. When pd falls, the isolation gate closes at
 once, while the bias is still starting and the ladder holds vo at ref, so
 out first drops toward ref for 0.1 to 0.3 us and then slews to its final
 value. The wake-up time in the table counts from pd's 50 % point to within
@@ -130,7 +162,7 @@ except the project row pm_min, which gain 2 misses (Open items).
 | Self-checking and reset failures of the control logic (logic_bench) | at most 0 | 0 | 0 | 0 | every input | RTL (Icarus) |
 | Routing and DRC violations of the control logic (flow_violations) | at most 0 | 0 | 0 | 0 | whole block | routed layout (OpenROAD) |
 | Worst slack at the slow and fast corners with a 5 % derate (flow_slack) | at least 0 ns | 4.04 | 4.04 | 4.04 | slow and fast Liberty | routed layout (OpenROAD) |
-| PSRR at 0.1 Hz, the smaller of VDD and VSS injection (psrr) | at least 60 dB, stretch | 65.4 | 69.8 | 70.7 | ff_hot | extracted |
+| PSRR at 0.1 Hz, the smaller of VDD and VSS injection, at gain 8 with inp at 0.1 V (psrr) | at least 60 dB, stretch | 65.4 | 69.8 | 70.7 | ff_hot | extracted |
 | Output swing at gain 8 within 5 % error (swing_g8) | at least 1.2 Vpp, stretch | 1.4 | 1.61 | 1.82 | ss_hot | extracted |
 | Open-loop DC gain (reported) (dc_gain) | reported | 56.2 | 66.2 | 67.4 |  | extracted |
 | Input offset sigma (reported) (offset_sigma) | reported | 1.66 | 1.66 | 1.66 |  | extracted |
@@ -140,7 +172,7 @@ except the project row pm_min, which gain 2 misses (Open items).
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 0.15 V, the bottom of the output range (bw_g8_low_out) | at least 4 MHz | 4.26 | 6.14 | 9.48 | ss_hot | extracted |
 | Closed-loop -3 dB bandwidth at gain 8 into 2 pF with out at 1.35 V, the top of the output range (bw_g8_high_out) | at least 4 MHz | 4.93 | 7.1 | 10.8 | ss_hot | extracted |
 | Phase margin, the worst of gains 1, 2, 4 and 8 (pm_min) | at least 55 deg | 47.1 | 52.4 | 56.4 | ff_cold | extracted |
-| Change of the held output in the 1 us before pd falls (hold_droop) | at most 10 mV | 0.0671 | 0.166 | 4.48 | ff_hot | extracted |
+| Change of the held output in the 1 us before pd falls, the last of three in power-down, out near 1.0 V and 1.35 V (hold_droop) | at most 10 mV | 0.0671 | 0.166 | 4.48 | ff_hot | extracted |
 | Start-up branch current once the core runs (kick) | at most 0.1 uA | 1.6e-06 | 1.9e-06 | 5.8e-06 | ff_hot | extracted |
 | Isolation gate on-resistance from 0.15 to 1.35 V (ron_max) | at most 300 Ohm | 33 | 57.7 | 261 | ss_cold | extracted |
 | Gain error at gain 8 of the model fitted at the corner (model_gain_error_g8) | at most 1.5 % | 0.31 | 0.359 | 1.16 | ff_hot | model |
@@ -172,12 +204,29 @@ except the project row pm_min, which gain 2 misses (Open items).
 ![Output noise density at gain 8](plots/noise_g8.png)
 
 The -3 dB frequencies at tt are 50.5, 41.7, 19.3 and 7.07 MHz at gains 1,
-2, 4 and 8. PSRR falls from 70 dB (vdd) and 70 dB (vss) at 0.1 Hz to 51 dB
-and 36 dB at 1 MHz. The noise density at gain 8 is 553 nV/sqrt(Hz) at 1 kHz
+2, 4 and 8. PSRR at gain 8 falls from 70 dB (vdd) and 70 dB (vss) at 0.1 Hz
+to 51 dB and 36 dB at 1 MHz. The noise density at gain 8 is 553 nV/sqrt(Hz) at 1 kHz
 and 116 nV/sqrt(Hz) at 1 MHz, where flicker noise has given way to the
 pair's, the mirror's and the ladder's thermal noise. These readings come from `make plots`
 on the revision that carries this datasheet. ngspice's .noise gives the
 noise of the linearised circuit, so the noise row is an estimate.
+
+The psrr row and the plot are taken at gain 8 on the amplifier with
+pga_ctrl from its netlist (source "extracted"). At ff_hot, PSRR at 0.1 Hz is
+lower at gain 1 and lower again on the whole macro, which misses the 60 dB
+stretch target there at gains 1 and 8. The table gives the smaller of vdd
+and vss injection, referred to the input, from runs by hand of the psrr deck
+of 2026-12-26 with the gain, the input and the view changed. The worst
+figure at ff_hot, 53.9 dB at gain 1, is with vss injected, and vdd gives
+59.1 dB there. The psrr deck itself reads 59.3 dB at ff, 1.62 V, 85 C with
+low resistance. The cause of the whole macro's lower figure has not been
+traced yet, and the target stands in signoff/pending.
+
+| View, gain, inp | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff, 1.62 V, 85 C, low resistance |
+|---|---|---|---|---|---|---|
+| amplifier, gain 1, 0.3 V | 72.7 | 74.1 | 71.3 | 73.5 | 61.2 | 67.8 |
+| whole macro, gain 8, 0.1 V | 66.9 | 68.4 | 64.3 | 68.8 | 59.5 | 57.4 |
+| whole macro, gain 1, 0.3 V | 64.9 | 65.8 | 66.0 | 63.5 | 53.9 | 57.8 |
 
 Gain 2 is the least stable code. Its tap sits in the middle of the ladder,
 where the tap's resistance into the capacitance at fb is largest, and in a
@@ -392,7 +441,7 @@ signoff/pga_ladder.toml.
 ## Open items
 
 signoff/pending lists every target that is not met yet. At this revision
-it holds two project targets:
+it holds three project targets:
 
 - a DC loop gain of at least 66 dB at every corner and crossing. The core
   reaches it at tt and at the cold corners, and stops at 56.2 dB at ff_hot
@@ -401,8 +450,14 @@ it holds two project targets:
 - the project row pm_min, a phase margin of at least 55 deg at every gain,
   which gain 2 misses (47.1 deg at ff_cold, above). No design change has
   been tried for it yet.
+- PSRR at 0.1 Hz of at least 60 dB, the stretch target, on the whole
+  macro, which misses it at ff_hot (53.9 dB at gain 1) and at ff, 1.62 V,
+  85 C (57.4 dB at gain 8), as tabled under Electrical characteristics. No
+  bench holds the whole macro to it yet.
 
-Neither is a row of the specification. pm_min is a row of
+The loop gain and pm_min are not rows of the specification. The PSRR
+target is the specification's stretch row psrr, which is met on its own
+bench at every sign-off corner and gates nothing. pm_min is a row of
 signoff/baogainstage.toml, so that configuration ends SIGNOFF OPEN and is
 not signed off until gain 2 holds 55 deg; pga_core, pga_ladder and
 baogainstage_macro end SIGNOFF PASS. Outside CI, `make crossings` finds
