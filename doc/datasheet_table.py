@@ -36,10 +36,9 @@ SOURCES = {
 }
 WHOLE = "extracted"
 
-# bench conditions that set a row's figure and that its text leaves out
+# bench conditions that set a locked row's figure and that its text leaves out
 CONDITIONS = {
     "psrr": "at gain 8 with inp at 0.1 V",
-    "hold_droop": "the last of three in power-down, out near 1.0 V and 1.35 V",
 }
 
 # rows that no analog corner bears on, and what their one run covers
